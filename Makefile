@@ -1,0 +1,47 @@
+# flowsense build and checks
+
+NPROC := $(shell nproc)
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+GENERATED := spice/flowsense.sp benches/stim/pattern.inc benches/stim/wake.inc benches/stim/active.inc
+
+.PHONY: all build sequencer generated pattern check test signoff clean
+
+all: build pattern
+
+build: sequencer generated
+
+sequencer: build/wake_sequencer.sp
+
+build/wake_sequencer.sp: rtl/wake_sequencer.sv scripts/synth_sequencer.sh
+	bash scripts/synth_sequencer.sh
+
+generated: $(GENERATED)
+
+spice/flowsense.sp: scripts/make_top.py
+	$(PYTHON) scripts/make_top.py
+
+benches/stim/%.inc: scripts/make_stimulus.py measure/sequence.py
+	$(PYTHON) scripts/make_stimulus.py
+
+# run the macro at the typical corner
+pattern: build
+	signoff sim signoff/flowsense.toml pattern --corner tt
+
+check: build test signoff
+
+test:
+	$(PYTHON) -m pytest -v tests
+
+# judge every configuration, then show what is still open
+signoff: build
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config -j $(NPROC) || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

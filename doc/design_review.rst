@@ -1,0 +1,94 @@
+flowsense design review
+=======================
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below was worked through as a concrete case, and the plan was changed for each. A second reading of the plan added the cases R2-1 to R2-4. The status column says whether the test or run that covers a finding exists now or comes with a later part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - A high-impedance OTA driving the pass device puts its gate pole below the loop's crossover with 4 pF on VPRE, leaving 10 to 30 degrees of phase margin, and VPRE can only be pulled up.
+     - high
+     - Error amplifier with a low-impedance output, an output stage that sinks as well as sources, MIM decoupling.
+     - rail_loop at every corner, precharge on and off (rail_stability). The pattern bench's all-column write followed at once by a read, printed as vpre_step_mv against a project row of 10 mV. Covered now.
+   * - DR-2
+     - Transparent-low input latches let a host that launches A and D from the rising edge change the address and data while WL and the write drivers are on.
+     - high
+     - Edge-triggered input registers, every access event a self-timed pulse from the rising edge that ends within 3 ns, precharge only while WL and SAE are both low.
+     - pattern and active benches with every input changing 0.2 ns after each rising edge, at every corner. Covered now; the check that no unaddressed WL rises above 0.3 V comes later.
+   * - DR-3
+     - A weak-inversion replica shift left M1 about one kT/q of saturation margin at ss_cold, lost when a read steers the tail.
+     - high
+     - VPRE set against the simulated saturation edge; the replica runs M1's copy at M1's own density and a reference-fed rppd drop sets the margin.
+     - sa_bias (rail_margin at every corner, pair_saturation at ss_cold, with an 80 mV split steering the diode side). Covered now.
+   * - DR-4
+     - A transparent data-out latch passes the drifting mirror output to Q on a word read twice.
+     - medium
+     - Data-out register loaded at STROBE.
+     - pattern bench, one word read twice more, q_glitches against a project row of 0. Covered now.
+   * - DR-5
+     - Turning WL off at SAE leaves the bitlines floating under the pair's kickback, which eats the split at ss_cold.
+     - medium
+     - WL stays on until after STROBE.
+     - pattern bench prints the split at STROBE beside the split at SAE, at every corner. Covered now.
+   * - DR-6
+     - VBN and a weak-inversion replica need 8 to 30 ns to restart from VSS, while the first read comes 11 ns after a late release.
+     - high
+     - At most 100 fF on VBN with short-channel tails, replica nodes at the amplifier's own current density, a one-shot boost allowed.
+     - wake bench at every corner, released at both ends of the low phase, printing VBN, R and VPRE - R at the first SAE. Covered now.
+   * - DR-7
+     - Bitlines held at VDD share onto VPRE at wake and land about 100 mV high, with nothing to pull them down.
+     - high
+     - Regulator output that sinks, sized to bring VPRE and the bitlines to the rail within 3 ns of release.
+     - wake bench prints VPRE - R at the first SAE after each release. Covered now.
+   * - DR-8
+     - VDDP's decoupling keeps it near its active level through 1 us, so the power-down current reads low and the collapsed-domain wake is never run.
+     - high
+     - NMOS clamp holding VDDP at VSS in power-down, break-before-make with the header.
+     - wake bench prints VDDP at each release and the current of each domain, at every corner. Covered now.
+   * - DR-9
+     - The data-out register keeps the last word read before power-down, so a first read of the same value passes without being read.
+     - medium
+     - Q held low until the first read after wake; the first word read after each wake is all ones.
+     - Measurement tests on known waveforms: Q already correct fails, a wrong first read then a right one gives the later time, a missing release or a garbled file fails. Covered now.
+   * - DR-10
+     - RESET_B and the clock-gate enable share the PD tree, so a release just before an edge violates recovery and READY comes a cycle late.
+     - medium
+     - The kit's latch-based clock gate, a separate RESET_B buffer, and PD released at least 1 ns before a rising edge.
+     - wake bench releases 1 ns before a rising edge at every corner. Covered now. The Icarus sweep of the release offset and the flow's recovery and removal timing come with the sequencer's bench and flow.
+   * - DR-11
+     - A large always-on sequencer and precharge devices leaking from the held bitlines into a MOS decoupling capacitor put power-down current over 1 uA.
+     - high
+     - Sequencer under 200 MOS, VPRE held at VDD in power-down, MIM decoupling, budget from the measured current of each domain.
+     - wake bench's pd_ua at ff_hot with the current of each domain. Covered now. The sequencer's own leakage run comes later.
+   * - DR-12
+     - Eleven whole-macro runs of 3,000 PSP devices, and a model that reruns the macro, push CI past its time.
+     - high
+     - First pattern run timed and the budget set from it, coarse steps in power-down, a read-path slice for the model, signoff run with -j from nproc.
+     - Timed pattern runs at tt and ss_cold and the whole CI's time, recorded in the README. Covered now.
+   * - R2-1
+     - Wordline clamps released with PD while VDDP is still rising let randomly woken registers and delay-line taps write a random word.
+     - high
+     - HOLD, on VDD, keeps the wordline clamps on, the decoder and write selects off and Q low from power-down until CLK first falls after READY rises.
+     - wake bench (bits_kept at every corner). Covered now with nominal devices; a mismatch run of the wake comes later.
+   * - R2-2
+     - A replica that stacks MRX's diode above D needs node X above the supply with slow NMOS and fast PMOS, which starves its current source.
+     - high
+     - The delta resistor sits between D and MRX's source, with the tail copy below it, so R is MRX's gate and drain well below VDDP.
+     - sa_bias at every corner (rail_margin, tail_headroom) and the wake bench's R at the first SAE. Covered now.
+   * - R2-3
+     - No bench runs mismatch on the bitcell, so a cell that is only just writable at sf_hot passes every nominal row.
+     - high
+     - A fixed-seed mismatch run of the bitcell measuring read noise margin, write margin and read current, each held to a project row.
+     - cell_mc bench with 30 samples. Covered when its rows are listed; until then it stands in signoff/pending.
+   * - R2-4
+     - The specification asks for an own measurement of LU.b and the wide-metal spacing, which the plan had declined, leaving a row that could never close.
+     - medium
+     - A short script of the project's own measures both rules on the drawn column.
+     - Comes with the column's layout; listed in signoff/pending until then.

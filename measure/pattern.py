@@ -1,0 +1,110 @@
+"""Figures of the pattern bench."""
+
+import os
+
+from . import sequence
+from .reads import clock_edges, edge_near, glitches, judge_word
+from .waves import MeasureError, main, read_wrdata, value_at, crossings
+
+NS = 1e-9
+MACRO = "xmacro"
+
+
+def columns():
+    names = ["time", "clk", "vdd", f"{MACRO}.sae", f"{MACRO}.strobe", f"{MACRO}.vpre"]
+    names += [f"q{bit}" for bit in range(sequence.BITS)]
+    names += [f"{MACRO}.bl{bit}" for bit in range(sequence.BITS)]
+    names += [f"{MACRO}.blb{bit}" for bit in range(sequence.BITS)]
+    return names
+
+
+def first_rise(t, wave, after_s, before_s, level, name):
+    times = crossings(t, wave, level, +1)
+    times = times[(times > after_s) & (times < before_s)]
+    if len(times) == 0:
+        raise MeasureError(f"{name} does not rise between {after_s / NS:.2f} and {before_s / NS:.2f} ns")
+    return float(times[0])
+
+
+def signed_split(waves, at_s, expected):
+    """Least bitline split at at_s, positive toward the stored data."""
+    t = waves["time"]
+    least = None
+    for bit in range(sequence.BITS):
+        bl = value_at(t, waves[f"{MACRO}.bl{bit}"], at_s)
+        blb = value_at(t, waves[f"{MACRO}.blb{bit}"], at_s)
+        split = bl - blb if (expected >> bit) & 1 else blb - bl
+        least = split if least is None else min(least, split)
+    return least
+
+
+def measure_pattern(waves, accesses):
+    t = waves["time"]
+    vdd = float(waves["vdd"][0])
+    edges = clock_edges(t, waves["clk"], vdd)
+    q_waves = [waves[f"q{bit}"] for bit in range(sequence.BITS)]
+    figures = {"bits_ok": 0, "extra_bits_ok": 0}
+    access = {0: None, 1: None}
+    split_sae = split_strobe = None
+    q_glitches = 0
+    write_edge_s = None
+    vpre_step = None
+    for cycle, step in enumerate(accesses):
+        if step.op == "write" and step.tag == "all_columns":
+            write_edge_s = edge_near(edges, sequence.edge_ns(cycle) * NS)
+        if step.op != "read":
+            continue
+        edge_s = edge_near(edges, sequence.edge_ns(cycle) * NS)
+        sample_s = edge_s + sequence.SAMPLE_NS * NS
+        bits = judge_word(t, q_waves, edge_s, sample_s, step.data, vdd)
+        correct = sum(bit.correct for bit in bits)
+        if step.tag in ("checker", "inverse"):
+            figures["bits_ok"] += correct
+        else:
+            figures["extra_bits_ok"] += correct
+        for number, bit in enumerate(bits):
+            if bit.settle_s is None:
+                continue
+            polarity = (step.data >> number) & 1
+            delay = bit.settle_s - edge_s
+            access[polarity] = delay if access[polarity] is None else max(access[polarity], delay)
+
+        # split at the sense enable and at the strobe
+        end_s = edge_s + sequence.PERIOD_NS * NS
+        sae_s = first_rise(t, waves[f"{MACRO}.sae"], edge_s, end_s, vdd / 2, "SAE")
+        strobe_s = first_rise(t, waves[f"{MACRO}.strobe"], edge_s, end_s, vdd / 2, "STROBE")
+        split = signed_split(waves, sae_s, step.data)
+        split_sae = split if split_sae is None else min(split_sae, split)
+        split = signed_split(waves, strobe_s, step.data)
+        split_strobe = split if split_strobe is None else min(split_strobe, split)
+
+        if step.tag == "all_columns":
+            if write_edge_s is None:
+                raise MeasureError("the all-column read has no write before it")
+            vpre_step = abs(value_at(t, waves[f"{MACRO}.vpre"], edge_s) - value_at(t, waves[f"{MACRO}.vpre"], write_edge_s))
+        if step.tag == "repeat":
+            for q in q_waves:
+                q_glitches += glitches(t, q, edge_s, end_s, vdd)
+
+    for polarity, delay in access.items():
+        if delay is None:
+            raise MeasureError(f"no Q bit settled to {polarity} after a read edge")
+    if vpre_step is None:
+        raise MeasureError("the sequence has no all-column write and read")
+    figures["access_ns"] = max(access.values()) / NS
+    figures["access_rise_ns"] = access[1] / NS
+    figures["access_fall_ns"] = access[0] / NS
+    figures["split_mv"] = split_sae * 1e3
+    figures["split_strobe_mv"] = split_strobe * 1e3
+    figures["q_glitches"] = q_glitches
+    figures["vpre_step_mv"] = vpre_step * 1e3
+    return figures
+
+
+def measure(folder):
+    waves = read_wrdata(os.path.join(folder, "pattern.txt"), columns())
+    return measure_pattern(waves, sequence.pattern_accesses())
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""Write the known waveforms that the measurement tests read."""
+
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", ".."))
+
+from measure import sequence  # noqa: E402
+from measure.sequence import Access  # noqa: E402
+
+VDD = 1.2
+NS = 1e-9
+EDGE = 0.05 * NS
+
+
+class Signal:
+    """A piecewise-linear signal built from level changes."""
+
+    def __init__(self, level):
+        self.times = [0.0]
+        self.values = [level]
+
+    def go(self, at_s, level, edge_s=EDGE):
+        self.times += [at_s, at_s + edge_s]
+        self.values += [self.values[-1], level]
+
+    def pulse(self, at_s, level, width_s):
+        base = self.values[-1]
+        self.go(at_s, level)
+        self.go(at_s + width_s, base)
+
+
+def write_table(path, signals, stop_s, drop=(), garble=None):
+    """Write signals on the union of their breakpoints, as wrdata would."""
+    times = sorted({t for signal in signals.values() for t in signal.times if t <= stop_s} | {stop_s})
+    times = np.array(times)
+    names = [name for name in signals if name not in drop]
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + [name if name.startswith("i_") else f"v({name})" for name in names]) + "\n")
+        for row, at in enumerate(times):
+            values = [np.interp(at, signals[name].times, signals[name].values) for name in names]
+            fields = [f"{at:.7e}"] + [f"{value:.5e}" for value in values]
+            if garble is not None and row == garble:
+                fields[3] = "1.2e-0x"
+            handle.write(" ".join(fields) + "\n")
+    print(f"wrote {os.path.relpath(path, HERE)}")
+
+
+def clock(stop_s):
+    clk = Signal(0.0)
+    cycle = 0
+    while sequence.edge_ns(cycle) * NS < stop_s:
+        rise = sequence.edge_ns(cycle) * NS - EDGE / 2
+        clk.pulse(rise, VDD, sequence.PERIOD_NS / 2 * NS)
+        cycle += 1
+    return clk
+
+
+# Pattern cases: a short sequence with known delays, splits and glitches
+PATTERN_ACCESSES = [
+    Access("idle"),
+    Access("write", 0, 0xAAAA, "checker"),
+    Access("read", 0, 0xAAAA, "checker"),
+    Access("read", 1, 0x5555, "checker"),
+    Access("write", 3, 0xFFFF, "all_columns"),
+    Access("read", 3, 0xFFFF, "all_columns"),
+    Access("read", 3, 0xFFFF, "repeat"),
+    Access("read", 3, 0xFFFF, "repeat"),
+    Access("idle"),
+]
+
+MACRO = "xmacro"
+
+
+def pattern_signals(slow_rise_ns, slow_fall_ns, least_split_mv, glitch=False, wrong_sign=False, stuck_bit=None):
+    """Q settles 1.5 ns after each read edge except one slow bit of each polarity."""
+    stop_s = sequence.edge_ns(len(PATTERN_ACCESSES)) * NS
+    signals = {"clk": clock(stop_s), "vdd": Signal(VDD)}
+    sae, strobe, vpre = Signal(0.0), Signal(0.0), Signal(0.85)
+    q = [Signal(0.0) for _ in range(16)]
+    bl = [Signal(0.85) for _ in range(16)]
+    blb = [Signal(0.85) for _ in range(16)]
+    previous = 0
+    for cycle, step in enumerate(PATTERN_ACCESSES):
+        edge_s = sequence.edge_ns(cycle) * NS
+        if step.op == "write" and step.tag == "all_columns":
+            vpre.go(edge_s + 1.0 * NS, 0.80)
+            vpre.go(edge_s + 3.0 * NS, 0.85, 10 * NS)
+        if step.op != "read":
+            continue
+        sae.pulse(edge_s + 0.9 * NS, VDD, 0.9 * NS)
+        strobe.pulse(edge_s + 1.4 * NS, VDD, 0.4 * NS)
+        for bit in range(16):
+            one = (step.data >> bit) & 1
+            # bitlines split at 0.3 V/ns from 0.4 ns, 157.5 mV at SAE; column 7 of read 1 is the least
+            rate = 0.3 / NS
+            if cycle == 3 and bit == 7:
+                rate = least_split_mv * 1e-3 / (0.525 * NS)
+            falling = blb[bit] if one else bl[bit]
+            if wrong_sign and cycle == 2 and bit == 4:
+                falling = bl[bit] if one else blb[bit]
+            falling.go(edge_s + 0.4 * NS, 0.85 - rate * 1.5 * NS, 1.5 * NS)
+            falling.go(edge_s + 2.5 * NS, 0.85, 1.0 * NS)
+            was = (previous >> bit) & 1
+            if one == was:
+                continue
+            delay = 1.5
+            if cycle == 2 and bit == 5:
+                delay = slow_rise_ns
+            if cycle == 3 and bit == 1:
+                delay = slow_fall_ns
+            if stuck_bit == bit and cycle == 3:
+                continue
+            q[bit].go(edge_s + delay * NS - 0.1 * NS, VDD if one else 0.0, 0.2 * NS)
+        if glitch and step.tag == "repeat" and cycle == 7:
+            q[9].pulse(edge_s + 1.2 * NS, 0.5, 0.3 * NS)
+        previous = step.data if not (stuck_bit is not None and cycle == 3) else step.data ^ (1 << stuck_bit)
+    signals.update({f"{MACRO}.sae": sae, f"{MACRO}.strobe": strobe, f"{MACRO}.vpre": vpre})
+    signals.update({f"q{bit}": q[bit] for bit in range(16)})
+    signals.update({f"{MACRO}.bl{bit}": bl[bit] for bit in range(16)})
+    signals.update({f"{MACRO}.blb{bit}": blb[bit] for bit in range(16)})
+    return signals, stop_s
+
+
+# Wake cases: two short power-downs, each followed by two reads
+WAKE_WINDOWS = [(40.3, 300.3), (350.3, 609.0)]
+
+
+def wake_cycles():
+    cycles = []
+    while sequence.edge_ns(len(cycles)) < 300.3:
+        cycles.append(Access("idle", tag="power_down"))
+    cycles.append(Access("idle", tag="ready"))
+    cycles += [Access("read", 0, 0xFFFF, "wake1"), Access("read", 1, 0x5555, "wake1")]
+    while sequence.edge_ns(len(cycles)) < 609.0:
+        cycles.append(Access("idle", tag="power_down"))
+    cycles.append(Access("idle", tag="ready"))
+    cycles += [Access("read", 0, 0xFFFF, "wake2"), Access("read", 1, 0x5555, "wake2")]
+    cycles.append(Access("idle"))
+    return cycles
+
+
+def wake_signals(held_low=True, wrong_first=False, release=True, slow_ns=2.0):
+    cycles = wake_cycles()
+    stop_s = sequence.edge_ns(len(cycles)) * NS
+    signals = {"clk": clock(stop_s), "vdd": Signal(VDD), "pd": Signal(0.0)}
+    supply, vddp_current = Signal(3e-6), Signal(3e-6)
+    vddp, vbn, vpre, rref, sae = Signal(VDD), Signal(0.45), Signal(0.85), Signal(0.85), Signal(0.0)
+    q = [Signal(0.0 if held_low else VDD) for _ in range(16)]
+    previous = [0 if held_low else 1] * 16
+    windows = list(WAKE_WINDOWS)
+    for cycle, step in enumerate(cycles):
+        edge_s = sequence.edge_ns(cycle) * NS
+
+        # enter and leave power-down in time order with the reads
+        if windows and windows[0][0] * NS < edge_s:
+            entry, release_ns = windows.pop(0)
+            signals["pd"].go(entry * NS, VDD)
+            vddp.go(entry * NS + 1 * NS, 0.0, 1 * NS)
+            vbn.go(entry * NS + 1 * NS, 0.0, 1 * NS)
+            if held_low:
+                for bit in range(16):
+                    q[bit].go(entry * NS + 2 * NS, 0.0)
+                previous = [0] * 16
+            supply.go(entry * NS + 10 * NS, 0.4e-6, 20 * NS)
+            vddp_current.go(entry * NS + 10 * NS, 0.1e-6, 20 * NS)
+            if release:
+                signals["pd"].go(release_ns * NS, 0.0)
+            supply.go(release_ns * NS, 3e-6)
+            vddp_current.go(release_ns * NS, 3e-6)
+            vddp.go(release_ns * NS + 0.2 * NS, VDD, 1 * NS)
+            vbn.go(release_ns * NS + 1.0 * NS, 0.45, 4 * NS)
+        if step.op != "read":
+            continue
+        sae.pulse(edge_s + 0.9 * NS, VDD, 0.9 * NS)
+        first = cycles[cycle - 1].tag == "ready"
+        for bit in range(16):
+            one = (step.data >> bit) & 1
+            if wrong_first and first and step.tag == "wake1" and bit == 3:
+                one = 0
+            if one != previous[bit]:
+                delay = slow_ns if (bit == 12 and first) else 1.5
+                q[bit].go(edge_s + delay * NS - 0.1 * NS, VDD if one else 0.0, 0.2 * NS)
+                previous[bit] = one
+    signals.update({"i_vdd": supply, "i_vddp": vddp_current, "rref": rref,
+                    f"{MACRO}.sae": sae, f"{MACRO}.vddp": vddp, f"{MACRO}.vbn": vbn, f"{MACRO}.vpre": vpre})
+    signals.update({f"q{bit}": q[bit] for bit in range(16)})
+    return signals, stop_s
+
+
+# Butterfly cases: steep piecewise-linear half-cells with known trip points
+def half_cell(trip, gain=1000.0):
+    vin = np.linspace(0.0, VDD, 1201)
+    vout = np.clip(VDD / 2 - gain * (vin - trip), 0.0, VDD)
+    return vin, vout
+
+
+def write_curve(path, vin, vout, garble=False):
+    with open(path, "w") as handle:
+        handle.write("v-sweep v(out)\n")
+        for index, (x, y) in enumerate(zip(vin, vout)):
+            handle.write(f"{x:.6e} {'nan' if garble and index == 600 else f'{y:.6e}'}\n")
+    print(f"wrote {os.path.relpath(path, HERE)}")
+
+
+def main():
+    # pattern cases
+    folder = os.path.join(HERE, "pattern")
+    os.makedirs(folder, exist_ok=True)
+    signals, stop = pattern_signals(2.1, 2.7, 95)
+    write_table(os.path.join(folder, "slow_fall.txt"), signals, stop)
+    signals, stop = pattern_signals(3.0, 1.8, 120)
+    write_table(os.path.join(folder, "slow_rise.txt"), signals, stop)
+    signals, stop = pattern_signals(2.1, 2.7, 95, glitch=True)
+    write_table(os.path.join(folder, "glitch.txt"), signals, stop)
+    signals, stop = pattern_signals(2.1, 2.7, 95, wrong_sign=True)
+    write_table(os.path.join(folder, "wrong_sign.txt"), signals, stop)
+    signals, stop = pattern_signals(2.1, 2.7, 95, stuck_bit=6)
+    write_table(os.path.join(folder, "stuck_bit.txt"), signals, stop)
+    signals, stop = pattern_signals(2.1, 2.7, 95)
+    write_table(os.path.join(folder, "no_sae.txt"), signals, stop, drop=(f"{MACRO}.sae",))
+    write_table(os.path.join(folder, "garbled.txt"), signals, stop, garble=40)
+    signals[f"{MACRO}.sae"] = Signal(0.0)
+    write_table(os.path.join(folder, "sae_dead.txt"), signals, stop)
+
+    # wake cases
+    folder = os.path.join(HERE, "wake")
+    os.makedirs(folder, exist_ok=True)
+    signals, stop = wake_signals()
+    write_table(os.path.join(folder, "good.txt"), signals, stop)
+    signals, stop = wake_signals(slow_ns=3.5)
+    write_table(os.path.join(folder, "slow_bit.txt"), signals, stop)
+    signals, stop = wake_signals(held_low=False)
+    write_table(os.path.join(folder, "not_held_low.txt"), signals, stop)
+    signals, stop = wake_signals(wrong_first=True)
+    write_table(os.path.join(folder, "wrong_first.txt"), signals, stop)
+    signals, stop = wake_signals(release=False)
+    write_table(os.path.join(folder, "no_release.txt"), signals, stop)
+    signals, stop = wake_signals()
+    write_table(os.path.join(folder, "garbled.txt"), signals, stop, garble=25)
+
+    # butterfly cases
+    folder = os.path.join(HERE, "butterfly")
+    os.makedirs(folder, exist_ok=True)
+    write_curve(os.path.join(folder, "trip_0v40.txt"), *half_cell(0.40))
+    write_curve(os.path.join(folder, "trip_0v60.txt"), *half_cell(0.60))
+    write_curve(os.path.join(folder, "trip_0v55.txt"), *half_cell(0.55))
+    vin, vout = half_cell(0.60)
+    write_curve(os.path.join(folder, "garbled.txt"), vin, vout, garble=True)
+    write_curve(os.path.join(folder, "rising.txt"), vin, VDD - vout)
+    write_curve(os.path.join(folder, "stuck_high.txt"), vin, np.clip(VDD - 0.05 * vin, 0, VDD))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,22 @@
+"""Committed generated files equal what their generators write now."""
+
+import filecmp
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+
+CASES = [
+    ("scripts/make_top.py", "spice", ["flowsense.sp"]),
+    ("scripts/make_stimulus.py", "benches/stim", ["pattern.inc", "wake.inc", "active.inc"]),
+]
+
+
+@pytest.mark.parametrize("script, folder, names", CASES)
+def test_generated_file_is_current(tmp_path, script, folder, names):
+    subprocess.run([sys.executable, os.path.join(ROOT, script), str(tmp_path)], check=True)
+    for name in names:
+        assert filecmp.cmp(tmp_path / name, os.path.join(ROOT, folder, name), shallow=False), f"{folder}/{name} is stale: rerun {script}"

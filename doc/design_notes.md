@@ -1,0 +1,42 @@
+# Design notes
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures come from schematic simulations at the corner named.
+
+## Bitcell and array
+
+- **Cell leakage too high for the power-down row.** The first sizing leaked 5.2 nA a cell at ff_hot, and the resized cell (pull-up 0.15/0.13, pull-down 0.5/0.13, access 0.2/0.13) still leaks 4.19 nA, so 256 cells take 1.07 uA against the whole 1.0 uA limit. Minimum devices still leak 3.4 to 3.6 nA a cell. Not fixed yet. The measured levers are a pull-up at L = 0.2 um (0.6 nA a cell less) and a raised array VSS in power-down (2.68 nA a cell at 0.3 V). pd_current stays open in signoff/pending.
+- **Butterfly benches lost the half-cell.** signoff pulls a cell's file into a run only when the deck places that cell, so a deck that placed only `bitcell_half` failed with an unknown subcircuit. The butterfly decks place one whole bitcell as well.
+- **ngspice dropped a `let` vector after the first DC sweep** changed the current plot. The sweep limit is kept in a shell variable.
+
+## Precharge and write
+
+- **PMOS precharge too weak at the low-rail corners.** The precharge PMOS gets only VPRE of gate drive, which is 0.57 V at fs_hot, and a written bitline was still 53 mV short of VPRE 7 ns into precharge; 6 um devices did not recover either. The precharge is now a transmission gate, with an NMOS half driven from a local inverter on VDD, which is strong exactly where the rail is low.
+
+## Decoder and power-down control
+
+- **An internal node named `hold` was the HOLD port**, because SPICE ignores case, so the buffer drove the input pin. The node is now `clamp_on`.
+- **Decoder too slow.** The first sizing took 0.50 ns from WLEN to the wordline at 90 % at ss_cold. Wider enable NAND, NOR PMOS and drivers bring it to 0.43 ns.
+- **Header drive.** One 40 um finger dropped 107 mV at 0.5 mA, because the model gives a single finger much wider than 10 um too little drive. Sixteen fingers drop 45 mV.
+- **Header leakage.** At L = 0.13 um the header leaked 213 nA at ff_hot with VDDP clamped. L = 0.2 um at 40 um leaks 69 nA.
+- **HOLD latch wired with gate and source swapped**, so HOLD fell while READY was still low. The pins are now in order.
+- **Break-before-make dead time** was 91 ps at ff_hot with one-inverter sensing. Three stages, the middle one long and narrow, give 241 to 529 ps at every corner.
+
+## Sense amplifier and rail
+
+- **IREF switch.** An NMOS switch gated by PDX_B passed no current at ss_cold, and the IREF pin rose to 4.8 V. It is a PMOS gated by PDX.
+- **Replica split.** MR3 got 4 uA because the tail copy and the R feed were mirrored separately. MPF, a copy of M4 on the replica's diode node, now feeds MRX.
+- **Tail ratio.** A single 4 um finger against a 2 um diode gave a wrong ratio. Tails are built from fingers of the diode's width.
+- **Slow sense output.** With M7 a copy of M3, SAE to SO took 0.9 to 1.4 ns at ss_cold and SO stayed high after SAE fell. An idle bias, an OUT to D equaliser, an SO pull-down and an output stage whose pull-down copies M7's current at D (M11, M12) bring it to 0.35 to 0.44 ns with the trip point at the balance level.
+- **Static rail error.** Class-A 1:10 sink mirrors at 0.13 um gave -5 to -22 mV from channel-length modulation. The sink is a cascoded mirror with balanced ratios.
+- **Slow write recovery.** The class-A source topped out near 170 uA. Degenerated diode loads make the output class AB.
+- **Phase margin** was 34 degrees with precharge off, from the pass device's gate pole. Load resistance, widths and 2 pF of decoupling were retuned to 59 degrees or more.
+- **VBN restart** took 7 to 8 ns into about 90 fF. A 1 um reference diode, half-width tails and a 45 fF kick capacitor charged in power-down bring it to 0.6 to 4.7 ns.
+- **VPRE restart** took about 18 ns. An exponential sink boost was added. Its first version held its gate at VDD in power-down, which pushed R to 1.1 V, so the gate is now clamped to VSS. Its NMOS switch starved at ss_cold, so it is a PMOS at VPRE.
+- **Power-down leakage of the bias** was 340 nA at ff_hot through the pass, sink and boost devices. In this kit PMOS leaks least at L = 0.25 um and NMOS at 0.13 um, which brought it to 97 nA.
+- **delta too large.** 270 mV at tt left 3 mV of tail headroom at fs_hot. A 19 kOhm rppd gives 186 to 248 mV.
+- **The rail is lower than planned.** The plan's window put VPRE near 0.82 V at ss_cold. In this kit the rail runs from 0.57 V (fs_hot) to 0.83 V (ff_hot), which is what the precharge and the bitcell see.
+
+## Whole macro
+
+- **Kit cells inside a netlist cell were not pulled in.** Listed as `netlist`, the synthesised sequencer reached the run without the kit cells it instantiates. It is listed with `schematic`, which signoff reads for its instances.
+- **Whole-macro runs too slow.** The first pattern run at tt did not finish in 23 minutes. The transient step was capped at its 50 ps print step, and reltol = 1e-4 tripled the Newton work. With tmax at 2 ns and reltol = 1e-3 a 60 ns slice takes 76 s.
