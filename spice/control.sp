@@ -150,12 +150,12 @@ XPA10 SAE sae_b VDDP VDD sg13_lv_pmos w=8u l=0.13u $ 16 tail switches, mirror sh
 XNA10 SAE sae_b VSS VSS sg13_lv_nmos w=3u l=0.13u $ ends the pulse quickly
 XNA11 SAE HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u $ clamp while HOLD is high
 
-* Drive STROBE on reads. It ends at the write tap, after WLEN and SAE, so
-* that it stays wide enough for the data-out registers at ss_cold.
-XPO1 po1 HOLD VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ two in series, rises only while the line clears
-XPO2 strobe_open tap_write po1 VDD sg13_lv_pmos w=0.6u l=0.13u $ two in series, rises only while the line clears
-XNO1 strobe_open tap_write VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ one gate load
-XNO2 strobe_open HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ HOLD is static
+* Drive STROBE on reads. The data-out registers load on its rising edge, so
+* it starts at tap_strobe while SAE still holds the outputs, and ends only
+* when the line clears, which keeps it wide at ss_cold. Ending it at a later
+* tap would leave a runt, since a read ends one short stage after tap_strobe.
+XPO1 strobe_open HOLD VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ one gate load, HOLD is static
+XNO1 strobe_open HOLD VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, HOLD is static
 XPT1 strobe_b tap_strobe VDDP VDD sg13_lv_pmos w=1u l=0.13u $ ends the pulse quickly
 XPT2 strobe_b strobe_open VDDP VDD sg13_lv_pmos w=1u l=0.13u $ ends the pulse quickly
 XPT3 strobe_b we_qb VDDP VDD sg13_lv_pmos w=1u l=0.13u $ ends the pulse quickly

@@ -40,3 +40,4 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 - **Kit cells inside a netlist cell were not pulled in.** Listed as `netlist`, the synthesised sequencer reached the run without the kit cells it instantiates. It is listed with `schematic`, which signoff reads for its instances.
 - **Whole-macro runs too slow.** The first pattern run at tt did not finish in 23 minutes. The transient step was capped at its 50 ps print step, and reltol = 1e-4 tripled the Newton work. With tmax at 2 ns and reltol = 1e-3 a 60 ns slice takes 76 s.
+- **STROBE was a runt on reads.** STROBE ended at the write tap, which a read reaches one short stage after tap_read, so it lasted about 0.3 ns, rose to 0.3 to 0.4 V in the whole macro, and the data-out registers never loaded (Q stayed low in the first smoke run at tt). The data-out registers load on the rising edge, so STROBE now starts at tap_strobe while SAE still holds the outputs and ends when the delay line clears: 2.6 ns wide at tt in the control block's own run, and a write, write, read, read run of the whole macro at tt then read both words correctly.
