@@ -1,7 +1,7 @@
 flowsense design review
 =======================
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone. Each finding below was worked through as a concrete case, and the plan was changed for each. A second reading of the plan added the cases R2-1 to R2-4. The status column says whether the test or run that covers a finding exists now or comes with a later part.
+Findings DR-1 to DR-12 come from the review of the plan, made from the requirements and the plan alone before design work; each is a concrete failing case, and the plan was changed for each. A second reading of the plan added the cases R2-1 to R2-4, each of which held for the plan. The status column says whether the test or run that covers a finding exists now or comes with a later part.
 
 .. list-table::
    :header-rows: 1
@@ -86,9 +86,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - No bench runs mismatch on the bitcell, so a cell that is only just writable at sf_hot passes every nominal row.
      - high
      - A fixed-seed mismatch run of the bitcell measuring read noise margin, write margin and read current, each held to a project row.
-     - cell_mc bench with 30 samples. Covered when its rows are listed; until then it stands in signoff/pending.
+     - cell_mc bench with 30 fixed-seed samples, held to the project rows cell_read_current and cell_write_margin (ss_cold, sf_hot) and cell_rnm_mismatch (fs_hot). Covered now.
    * - R2-4
      - The specification asks for an own measurement of LU.b and the wide-metal spacing, which the plan had declined, leaving a row that could never close.
      - medium
      - A short script of the project's own measures both rules on the drawn column.
-     - Comes with the column's layout; listed in signoff/pending until then.
+     - Comes with the column's layout, and must pass on it before the row layout_rule_script leaves signoff/pending.
