@@ -6,11 +6,19 @@ export TMPDIR ?= /tmp
 
 GENERATED := spice/flowsense.sp benches/stim/pattern.inc benches/stim/wake.inc benches/stim/active.inc
 
-.PHONY: all build sequencer generated pattern check test signoff clean
+.PHONY: all setup build sequencer generated pattern check test signoff clean
 
 all: build pattern
 
-build: sequencer generated
+# the Python packages that measure/ and tests/ import
+setup: build/.setup
+
+build/.setup: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+build: setup sequencer generated
 
 sequencer: build/wake_sequencer.sp
 
