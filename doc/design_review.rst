@@ -21,7 +21,7 @@ Findings DR-1 to DR-12 come from the review of the plan, made from the requireme
      - Transparent-low input latches let a host that launches A and D from the rising edge change the address and data while WL and the write drivers are on.
      - high
      - Edge-triggered input registers, every access event a self-timed pulse from the rising edge that ends within 3 ns, precharge only while WL and SAE are both low.
-     - pattern and active benches with every input changing 0.2 ns after each rising edge, at every corner. Covered now; the check that no unaddressed WL rises above 0.3 V comes later.
+     - pattern and active benches with every input changing 0.2 ns after each rising edge, at every corner; the pattern bench's highest unaddressed wordline, wl_off_mv, against a project row of 300 mV. Covered now.
    * - DR-3
      - A weak-inversion replica shift left M1 about one kT/q of saturation margin at ss_cold, lost when a read steers the tail.
      - high

@@ -15,7 +15,32 @@ def columns():
     names += [f"q{bit}" for bit in range(sequence.BITS)]
     names += [f"{MACRO}.bl{bit}" for bit in range(sequence.BITS)]
     names += [f"{MACRO}.blb{bit}" for bit in range(sequence.BITS)]
+    names += [f"{MACRO}.wl{word}" for word in range(sequence.WORDS)]
     return names
+
+
+def stray_wordline(waves, edges, accesses):
+    """Highest level of a wordline that the cycle does not address (DR-2).
+
+    Each cycle is judged from its rising edge to the next one; an idle
+    cycle addresses no word.
+    """
+    t = waves["time"]
+    highest = None
+    for cycle, step in enumerate(accesses):
+        start_s = edge_near(edges, sequence.edge_ns(cycle) * NS)
+        stop_s = start_s + sequence.PERIOD_NS * NS
+        inside = (t >= start_s) & (t < stop_s)
+        if not inside.any():
+            raise MeasureError(f"no samples in cycle {cycle}")
+        for word in range(sequence.WORDS):
+            if step.op != "idle" and word == step.address:
+                continue
+            level = float(waves[f"{MACRO}.wl{word}"][inside].max())
+            highest = level if highest is None else max(highest, level)
+    if highest is None:
+        raise MeasureError("no cycle to judge the wordlines in")
+    return highest
 
 
 def first_rise(t, wave, after_s, before_s, level, name):
@@ -98,6 +123,7 @@ def measure_pattern(waves, accesses):
     figures["split_strobe_mv"] = split_strobe * 1e3
     figures["q_glitches"] = q_glitches
     figures["vpre_step_mv"] = vpre_step * 1e3
+    figures["wl_off_mv"] = stray_wordline(waves, edges, accesses) * 1e3
     return figures
 
 

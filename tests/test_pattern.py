@@ -30,6 +30,8 @@ def test_slow_fall_sets_access():
     assert figures["split_strobe_mv"] == pytest.approx(95 * 1.025 / 0.525, abs=0.5)
     assert figures["q_glitches"] == 0
     assert figures["vpre_step_mv"] == pytest.approx(15, abs=0.5)
+    # the addressed wordlines are high, and none of them counts
+    assert figures["wl_off_mv"] == pytest.approx(0, abs=0.5)
 
 
 def test_slow_rise_sets_access():
@@ -48,13 +50,18 @@ def test_split_of_wrong_sign_is_negative():
     assert run("wrong_sign.txt")["split_mv"] == pytest.approx(-157.5, abs=0.5)
 
 
+@pytest.mark.parametrize("name", ["stray_read_first.txt", "stray_idle_first.txt"])
+def test_highest_stray_wordline_wins(name):
+    assert run(name)["wl_off_mv"] == pytest.approx(450, abs=0.5)
+
+
 def test_stuck_bit_is_wrong():
     figures = run("stuck_bit.txt")
     assert figures["bits_ok"] == 31
     assert figures["extra_bits_ok"] == 48
 
 
-@pytest.mark.parametrize("name", ["no_sae.txt", "garbled.txt", "sae_dead.txt", "absent.txt"])
+@pytest.mark.parametrize("name", ["no_sae.txt", "no_wordline.txt", "garbled.txt", "sae_dead.txt", "absent.txt"])
 def test_bad_input_fails(name):
     with pytest.raises(MeasureError):
         run(name)

@@ -76,17 +76,27 @@ PATTERN_ACCESSES = [
 MACRO = "xmacro"
 
 
-def pattern_signals(slow_rise_ns, slow_fall_ns, least_split_mv, glitch=False, wrong_sign=False, stuck_bit=None):
-    """Q settles 1.5 ns after each read edge except one slow bit of each polarity."""
+def pattern_signals(slow_rise_ns, slow_fall_ns, least_split_mv, glitch=False, wrong_sign=False, stuck_bit=None, strays=()):
+    """Q settles 1.5 ns after each read edge except one slow bit of each polarity.
+
+    The addressed wordline is high from 0.4 to 2.4 ns after each access
+    edge. strays lists (cycle, word, level) bumps of 0.5 ns at 1.0 ns.
+    """
     stop_s = sequence.edge_ns(len(PATTERN_ACCESSES)) * NS
     signals = {"clk": clock(stop_s), "vdd": Signal(VDD)}
     sae, strobe, vpre = Signal(0.0), Signal(0.0), Signal(0.85)
     q = [Signal(0.0) for _ in range(16)]
     bl = [Signal(0.85) for _ in range(16)]
     blb = [Signal(0.85) for _ in range(16)]
+    wl = [Signal(0.0) for _ in range(16)]
     previous = 0
     for cycle, step in enumerate(PATTERN_ACCESSES):
         edge_s = sequence.edge_ns(cycle) * NS
+        if step.op != "idle":
+            wl[step.address].pulse(edge_s + 0.4 * NS, VDD, 2.0 * NS)
+        for stray_cycle, word, level in strays:
+            if stray_cycle == cycle:
+                wl[word].pulse(edge_s + 1.0 * NS, level, 0.5 * NS)
         if step.op == "write" and step.tag == "all_columns":
             vpre.go(edge_s + 1.0 * NS, 0.80)
             vpre.go(edge_s + 3.0 * NS, 0.85, 10 * NS)
@@ -123,6 +133,7 @@ def pattern_signals(slow_rise_ns, slow_fall_ns, least_split_mv, glitch=False, wr
     signals.update({f"q{bit}": q[bit] for bit in range(16)})
     signals.update({f"{MACRO}.bl{bit}": bl[bit] for bit in range(16)})
     signals.update({f"{MACRO}.blb{bit}": blb[bit] for bit in range(16)})
+    signals.update({f"{MACRO}.wl{word}": wl[word] for word in range(16)})
     return signals, stop_s
 
 
@@ -221,7 +232,13 @@ def main():
     write_table(os.path.join(folder, "wrong_sign.txt"), signals, stop)
     signals, stop = pattern_signals(2.1, 2.7, 95, stuck_bit=6)
     write_table(os.path.join(folder, "stuck_bit.txt"), signals, stop)
+    # an unaddressed wordline rises in a read and in an idle cycle, in both orders
+    signals, stop = pattern_signals(2.1, 2.7, 95, strays=((2, 5, 0.45), (8, 3, 0.35)))
+    write_table(os.path.join(folder, "stray_read_first.txt"), signals, stop)
+    signals, stop = pattern_signals(2.1, 2.7, 95, strays=((2, 5, 0.35), (8, 3, 0.45)))
+    write_table(os.path.join(folder, "stray_idle_first.txt"), signals, stop)
     signals, stop = pattern_signals(2.1, 2.7, 95)
+    write_table(os.path.join(folder, "no_wordline.txt"), signals, stop, drop=(f"{MACRO}.wl7",))
     write_table(os.path.join(folder, "no_sae.txt"), signals, stop, drop=(f"{MACRO}.sae",))
     write_table(os.path.join(folder, "garbled.txt"), signals, stop, garble=40)
     signals[f"{MACRO}.sae"] = Signal(0.0)

@@ -74,7 +74,7 @@ To install what the checks use and pass every test:
 
 | Bench | Deck | Figures |
 |---|---|---|
-| pattern | benches/pattern.sp, whole macro | bits_ok, access_ns, split_mv, split_strobe_mv, q_glitches, extra_bits_ok, vpre_step_mv |
+| pattern | benches/pattern.sp, whole macro | bits_ok, access_ns, split_mv, split_strobe_mv, q_glitches, extra_bits_ok, vpre_step_mv, wl_off_mv |
 | active | benches/active.sp, whole macro | idd_ma |
 | wake | benches/wake.sp, whole macro | wake_ns, bits_kept, pd_ua, current of each domain, VDDP at release, VBN, R and VPRE - R at the first SAE |
 | offset | benches/offset.sp, column | offset_mv |
