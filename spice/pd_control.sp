@@ -75,8 +75,12 @@ XNX2 PDX_B PDX VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * control, the decoder and 16 io cells.
 XPL0 ready_b READY VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNL0 ready_b READY VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+* Stop the local clock in power-down. A running CLK switched this node
+* and the clock gate's internal ones, about 1.2 uA at tt.
 XPL1 clk_b CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XNL1 clk_b CLK VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XPL7 clk_b pd_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNL7 clk_b pd_b clk_stack VSS sg13_lv_nmos w=0.4u l=0.13u
+XNL1 clk_stack CLK VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 XNL2 latch clk_b ready_b VSS sg13_lv_nmos w=0.15u l=0.13u
 XPL2 latch CLK ready_b VDD sg13_lv_pmos w=0.15u l=0.13u
 XNL3 latch CLK HOLD VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -91,7 +95,10 @@ XNL6 HOLD hold_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * Gate the sequencer clock with its own inverter of PD
 XPS0 seq_enable PD VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 XNS0 seq_enable PD VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XGATE SEQ_CLK CLK seq_enable VDD VSS sg13g2_lgcp_1
+* clock the gate from the stopped clock
+XPL8 clk_gated clk_b VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+XNL8 clk_gated clk_b VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XGATE SEQ_CLK clk_gated seq_enable VDD VSS sg13g2_lgcp_1
 
 * Release the sequencer reset through an inverter of its own, sized for
 * the reset pins of four flip-flops
