@@ -52,11 +52,13 @@ Cq14 q14 0 20f
 Xload15 qff15 clk q15 vload vload 0 sg13g2_dfrbpq_1
 Cq15 q15 0 20f
 
-* gear keeps the kit's MOS out of timestep trouble, KLU factors the large matrix faster,
-* and the step is capped only by tmax
-.options method=gear reltol=1e-3 klu
+* Integrate with the trapezoidal rule. Gear stopped these runs with
+* 'timestep too small' at ss_cold, ff_hot and fs_hot. Cap the step at
+* 0.2 ns, because longer steps let Newton flip bitcells with every
+* wordline low. KLU factors the large matrix faster.
+.options method=trap reltol=1e-3 klu
 .save v(clk) v(vdd) i(vdd)
-.tran 1n 225n 0 2n
+.tran 1n 225n 0 0.2n
 
 .control
 set wr_singlescale

@@ -52,16 +52,18 @@ Cq14 q14 0 20f
 Xload15 qff15 clk q15 vload vload 0 sg13g2_dfrbpq_1
 Cq15 q15 0 20f
 
-* gear keeps the kit's MOS out of timestep trouble, KLU factors the large matrix faster,
-* and the step is capped only by tmax
-.options method=gear reltol=1e-3 klu
+* Integrate with the trapezoidal rule. Gear stopped these runs with
+* 'timestep too small' at ss_cold, ff_hot and fs_hot. Cap the step at
+* 0.2 ns, because longer steps let Newton flip bitcells with every
+* wordline low. KLU factors the large matrix faster.
+.options method=trap reltol=1e-3 klu
 .save v(clk) v(vdd) v(xmacro.sae) v(xmacro.strobe) v(xmacro.vpre)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(xmacro.bl0) v(xmacro.bl1) v(xmacro.bl2) v(xmacro.bl3) v(xmacro.bl4) v(xmacro.bl5) v(xmacro.bl6) v(xmacro.bl7) v(xmacro.bl8) v(xmacro.bl9) v(xmacro.bl10) v(xmacro.bl11) v(xmacro.bl12) v(xmacro.bl13) v(xmacro.bl14) v(xmacro.bl15)
 .save v(xmacro.blb0) v(xmacro.blb1) v(xmacro.blb2) v(xmacro.blb3) v(xmacro.blb4) v(xmacro.blb5) v(xmacro.blb6) v(xmacro.blb7) v(xmacro.blb8) v(xmacro.blb9) v(xmacro.blb10) v(xmacro.blb11) v(xmacro.blb12) v(xmacro.blb13) v(xmacro.blb14) v(xmacro.blb15)
 * every wordline, for the check that no unaddressed one rises (DR-2)
 .save v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
-.tran 1n 725n 0 2n
+.tran 1n 725n 0 0.2n
 
 .control
 set wr_singlescale

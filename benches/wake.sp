@@ -52,13 +52,15 @@ Cq14 q14 0 20f
 Xload15 qff15 clk q15 vload vload 0 sg13g2_dfrbpq_1
 Cq15 q15 0 20f
 
-* gear keeps the kit's MOS out of timestep trouble, KLU factors the large matrix faster,
-* and the step is capped only by tmax
-.options method=gear reltol=1e-3 klu
+* Integrate with the trapezoidal rule. Gear stopped these runs with
+* 'timestep too small' at ss_cold, ff_hot and fs_hot. Cap the step at
+* 0.2 ns, because longer steps let Newton flip bitcells with every
+* wordline low. KLU factors the large matrix faster.
+.options method=trap reltol=1e-3 klu
 .save v(clk) v(vdd) v(pd) i(vdd) v(xmacro.sae) v(xmacro.vddp) v(xmacro.vbn) v(xmacro.vpre)
 .save @n.xmacro.xpdc.xheader.nsg13_lv_pmos[ids] v(xmacro.xbias.r)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.tran 1n 2565n 0 5n
+.tran 1n 2565n 0 0.2n
 
 .control
 set wr_singlescale

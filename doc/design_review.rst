@@ -71,7 +71,7 @@ Findings DR-1 to DR-12 come from the review of the plan, made from the requireme
      - Eleven whole-macro runs of 3,000 PSP devices, and a model that reruns the macro, push CI past its time.
      - high
      - First pattern run timed and the budget set from it, coarse steps in power-down, a read-path slice for the model, signoff run with -j from nproc.
-     - Timed pattern runs at tt and ss_cold and the whole CI's time, recorded in the README. Covered now.
+     - Timed pattern runs at tt and ss_cold and the whole CI's time, recorded in the README. Covered now; the 12-minute budget a run is missed and stays open in signoff/pending with its figure.
    * - R2-1
      - Wordline clamps released with PD while VDDP is still rising let randomly woken registers and delay-line taps write a random word.
      - high

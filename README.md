@@ -93,4 +93,4 @@ SIMULATION_TIME
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason, and CI prints that list. The read-path model, the sequencer's own bench, reset test and OpenROAD flow, the column's layout, the planted faults, the layout-rule script and the datasheet come in later steps. Design failures met so far, with their causes and fixes, are in doc/design_notes.md, and the review of the plan is in doc/design_review.rst.
+Everything that is not met or not built yet is listed in signoff/pending with its reason, and CI prints that list. The read-path model, the sequencer's own bench, reset test and OpenROAD flow, the column's layout, the planted faults, the layout-rule script and the datasheet come in later steps. Design failures met so far, with their causes and fixes, are kept in the design notes, and the review of the plan is the design review table, both under doc/.

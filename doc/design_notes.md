@@ -43,3 +43,5 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **STROBE was a runt on reads.** STROBE ended at the write tap, which a read reaches one short stage after tap_read, so it lasted about 0.3 ns, rose to 0.3 to 0.4 V in the whole macro, and the data-out registers never loaded (Q stayed low in the first smoke run at tt). The data-out registers load on the rising edge, so STROBE now starts at tap_strobe while SAE still holds the outputs and ends when the delay line clears: 2.6 ns wide at tt in the control block's own run, and a write, write, read, read run of the whole macro at tt then read both words correctly.
 - **A whole-macro run misses the 12-minute budget on one core (DR-12), still open.** The first full pattern run at tt (`signoff sim signoff/flowsense.toml pattern --corner tt`, schematic) took 21.0 minutes of wall time on one ngspice thread while five other runs shared the 8 cores. Analysis: ngspice's own statistics for an 85 ns write-and-read slice at tt show 111 s of its 120 s in loading the matrix, that is, evaluating the kit's PSP transistors (about 3,500 of them, 13,447 equations) at 24 ms a Newton iteration, so only fewer iterations or fewer transistors help. Three recorded attempts on that slice, one core each: (1) step capped at 2 ns with reltol = 1e-3 instead of a 50 ps cap and 1e-4, which made the full run finish at all (first entry above); (2) trapezoidal integration, 81 to 94 s of analysis against 114 s, a gain of at most 29 % that would still leave the run near 15 minutes, while gear is what keeps this kit's transistors clear of timestep errors; (3) a ten times looser charge tolerance with 0.5 pF on the IREF pin, 88 s, while the same tolerance with a looser reltol, a larger truncation factor, or with trapezoidal integration stopped with 'timestep too small' at node iref. None reaches 12 minutes, so the decks keep gear with reltol = 1e-3, and the budget stays open in signoff/pending with its best figure.
 - **Power-down current at tt was 1.28 uA, mostly not leakage.** The wake bench keeps CLK running at 100 MHz in power-down, and CLK still switched the HOLD latch's clock inverter and the internal nodes of the sequencer's kit clock gate, both on VDD: 1.19 uA of the 1.20 uA at tt and 1.5 uA at ff_hot, in a per-block run of the schematic with a supply of its own for each block. The local clock is now a NAND of CLK and not PD, which leaves 4 nA at tt. At ff_hot 2.0 uA of static leakage remains: the cells 0.85 uA, the bitline holders feeding the access devices 0.29 uA, the Q drivers 0.28 uA, the sequencer 0.18 uA, the header 0.07 uA. A longer Q-driver PMOS and precharge inverter brought that to 1.76 uA in a trial, with their timing not checked. pd_current stays open in signoff/pending.
+- **Bitcells flipped in the simulator with every wordline low.** The first wake run at tt lost 80 bits after the second wake. The waveforms showed ten cells of one column changing state at once, 1 ns after a read, with every wordline at 0 V and the bitlines quiet, in a 0.5 ns to 0.9 ns transient step. Newton had settled the cross-coupled cells in their other state over a long step. The whole-macro decks now cap the step at 0.2 ns, which cost 5 % on an 85 ns slice at tt, and the same wake run then kept all 512 bits.
+- **Gear integration stopped whole-macro runs with 'timestep too small'.** With gear and reltol = 1e-3, the pattern run stopped at ss_cold and fs_hot and the wake run at ss_cold and ff_hot, always reporting node clk, at times from 10 ns to 293 ns. Sparse instead of KLU, reltol = 5e-4, itl4 = 100, gmin = 1e-11, a looser abstol or vntol, rshunt = 1e12, first-order gear, 20 fF on CLK, a static clock on the Q-load flip-flops and a 0.1 ns or 0.2 ns step cap each moved the stop or left it in place. The trapezoidal rule with the 0.2 ns cap ran the pattern bench to the end at ss_cold and fs_hot, and the wake bench at ss_cold and ff_hot, with the pattern figures within 0.1 ns and 0.5 mV of the gear run at fs_hot. The pattern, wake and active decks use it, and the smaller benches keep gear.
