@@ -52,10 +52,10 @@ Cq14 q14 0 20f
 Xload15 qff15 clk q15 vload vload 0 sg13g2_dfrbpq_1
 Cq15 q15 0 20f
 
-* Integrate with the trapezoidal rule. Gear stopped these runs with
-* 'timestep too small' at ss_cold, ff_hot and fs_hot. Cap the step at
-* 0.2 ns, because longer steps let Newton flip bitcells with every
-* wordline low. KLU factors the large matrix faster.
+* Integrate with the trapezoidal rule, and cap the step at 0.2 ns, because
+* longer steps let Newton flip bitcells with every wordline low. Gear
+* stopped some corners with 'timestep too small' and the trapezoidal rule
+* others, so a run that stops short is repeated once with gear below.
 .options method=trap reltol=1e-3 klu
 .save v(clk) v(vdd) v(xmacro.sae) v(xmacro.strobe) v(xmacro.vpre)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
@@ -69,6 +69,16 @@ Cq15 q15 0 20f
 set wr_singlescale
 set wr_vecnames
 run
+
+* repeat a run that stopped short with gear
+let stop_reached = time[length(time) - 1]
+if stop_reached < 725e-9 * 0.999
+  echo "trapezoidal run stopped at $&stop_reached s, repeated with gear"
+  reset
+  option method=gear
+  run
+end
+
 wrdata pattern.txt v(clk) v(vdd) v(xmacro.sae) v(xmacro.strobe) v(xmacro.vpre) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.bl0) v(xmacro.bl1) v(xmacro.bl2) v(xmacro.bl3) v(xmacro.bl4) v(xmacro.bl5) v(xmacro.bl6) v(xmacro.bl7) v(xmacro.bl8) v(xmacro.bl9) v(xmacro.bl10) v(xmacro.bl11) v(xmacro.bl12) v(xmacro.bl13) v(xmacro.bl14) v(xmacro.bl15) v(xmacro.blb0) v(xmacro.blb1) v(xmacro.blb2) v(xmacro.blb3) v(xmacro.blb4) v(xmacro.blb5) v(xmacro.blb6) v(xmacro.blb7) v(xmacro.blb8) v(xmacro.blb9) v(xmacro.blb10) v(xmacro.blb11) v(xmacro.blb12) v(xmacro.blb13) v(xmacro.blb14) v(xmacro.blb15) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
 .endc
 .end

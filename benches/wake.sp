@@ -52,10 +52,10 @@ Cq14 q14 0 20f
 Xload15 qff15 clk q15 vload vload 0 sg13g2_dfrbpq_1
 Cq15 q15 0 20f
 
-* Integrate with the trapezoidal rule. Gear stopped these runs with
-* 'timestep too small' at ss_cold, ff_hot and fs_hot. Cap the step at
-* 0.2 ns, because longer steps let Newton flip bitcells with every
-* wordline low. KLU factors the large matrix faster.
+* Integrate with the trapezoidal rule, and cap the step at 0.2 ns, because
+* longer steps let Newton flip bitcells with every wordline low. Gear
+* stopped some corners with 'timestep too small' and the trapezoidal rule
+* others, so a run that stops short is repeated once with gear below.
 .options method=trap reltol=1e-3 klu
 .save v(clk) v(vdd) v(pd) i(vdd) v(xmacro.sae) v(xmacro.vddp) v(xmacro.vbn) v(xmacro.vpre)
 .save @n.xmacro.xpdc.xheader.nsg13_lv_pmos[ids] v(xmacro.xbias.r)
@@ -66,6 +66,16 @@ Cq15 q15 0 20f
 set wr_singlescale
 set wr_vecnames
 run
+
+* repeat a run that stopped short with gear
+let stop_reached = time[length(time) - 1]
+if stop_reached < 2565e-9 * 0.999
+  echo "trapezoidal run stopped at $&stop_reached s, repeated with gear"
+  reset
+  option method=gear
+  run
+end
+
 let i_vdd = -i(vdd)
 let i_vddp = @n.xmacro.xpdc.xheader.nsg13_lv_pmos[ids]
 let rref = v(xmacro.xbias.r)

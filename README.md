@@ -58,7 +58,7 @@ An access is accepted when CE and READY are high at the rising edge. After a wak
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys with read_slang, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the design machines. The project writes no checks of its own that `signoff` makes. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-To run the macro at the typical corner (the sequencer is synthesised first, then the pattern bench runs):
+To run the macro at the typical corner (the Python packages that the measurement needs are installed, the sequencer is synthesised, then the pattern bench runs):
 
     make
 
