@@ -33,7 +33,41 @@ Every analog block is hand-written SPICE on sg13_lv devices and is simulated fro
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from simulating the schematic (no layout is drawn yet), in the `signoff run signoff/flowsense.toml` of the CI run of commit 50fc861 on 2026-12-25. Each row gives the worst corner of the five; a row with samples uses 30 fixed-seed mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off, and this one ends in `SIGNOFF OPEN`, with every miss listed in signoff/pending.
+
+| Row | Limit | Worst figure | At | Status |
+|---|---|---|---|---|
+| function_tt | at least 512 bits | 512 bits | tt | met |
+| pattern | at least 512 bits | 512 bits at every corner | all | met |
+| read_access | at most 4 ns | 2.87 ns | sf_hot | met |
+| bl_split (at SAE) | at least 80 mV | 422 mV | ss_cold | met |
+| offset_sigma | at most 8 mV | 3.92 mV | tt | met |
+| offset_sigma_stretch | at most 5 mV | 3.92 mV | tt | met |
+| rail_margin | at least 50 mV | 95.5 mV | sf_hot | met |
+| pair_saturation | at least 0 mV | 69.6 mV | ss_cold | met |
+| tail_headroom | at least 0 mV | 43.1 mV | fs_hot | met |
+| cm_rejection | at most 10 mV | 0.28 mV | sf_hot | met |
+| rnm | at least 150 mV | 210 mV | fs_hot | met |
+| wake_time | at most 20 ns | 17.4 ns | sf_hot | met |
+| wake_retention | at least 512 bits | 512 bits at every corner | all | met |
+| pd_current | at most 1.0 uA | 2.05 uA | ff_hot | missed, open |
+| active_current | at most 1.5 mA | 0.486 mA | tt | met |
+| rail_stability | at least 50 degrees | 59.3 degrees | ss_cold | met |
+| model_agreement, model_pfail | | model not built | | open |
+| logic_checks, logic_failures, logic_reset | | sequencer bench not built | | open |
+| flow_setup, flow_hold, flow_routing | | sequencer flow not built | | open |
+
+The project adds rows of its own for findings of the design review:
+
+| Row | Limit | Worst figure | At | Status |
+|---|---|---|---|---|
+| q_glitches (a word read twice more) | at most 0 | 0 | all | met |
+| unaddressed_wordline | at most 300 mV | 5.2 mV | ff_hot | met |
+| extra_reads (read at once after an all-column write) | at least 48 bits | 48 bits | all | met |
+| rail_recovery (VPRE step after an all-column write) | at most 10 mV | 9.7 mV | ss_cold | met |
+| cell_read_current (mean less 3 sigma) | at least 12 uA | 21.4 uA | ss_cold | met |
+| cell_write_margin (mean less 3 sigma) | at least 50 mV | 172 mV | ss_cold | met |
+| cell_rnm_mismatch (mean less 3 sigma) | at least 100 mV | 176 mV | fs_hot | met |
 
 ## Ports
 
@@ -85,11 +119,24 @@ To install what the checks use and pass every test:
 
 The whole-macro benches drive every input pin through 1 kOhm with 100 ps edges, changing 0.2 ns after each rising edge as a host's flip-flops would. Q is loaded by a kit flip-flop on a supply of its own and 20 fF of wire, and IREF comes from a current source with 10 MOhm of output resistance on its own supply, so the macro's supply current excludes the bench reference. Access time, bitline split, pattern correctness, wake time and the read noise margin are measured by the Python in measure/ from the waveforms that the decks write. Its tests in tests/ run on known waveforms in tests/cases/, written by tests/cases/make_cases.py.
 
+The whole-macro decks integrate with the trapezoidal rule under a 0.2 ns step cap, and repeat once with gear a run that stops short with 'timestep too small', which the run's log then says. Longer steps let the simulator flip bitcells that nothing drives, and each method stops at some corner on its own.
+
 The wordline, bitline and control wires are estimated as plain capacitors on the ports of each block at the level above it (scripts/make_top.py lists the values). Designed capacitors and resistors are the kit's cap_cmim and rppd.
 
 ## Simulation time
 
-SIMULATION_TIME
+Each whole-macro run is one ngspice thread of about 3,500 PSP transistors, and evaluating them takes over 90 % of its time. These are wall times on the 8-core design machine, with other runs sharing it:
+
+| Run | Settings | Time |
+|---|---|---|
+| first pattern run at tt | gear, 2 ns step cap | 21.0 min |
+| first pattern run at ss_cold | gear, 2 ns step cap | stopped at 62 ns ('timestep too small') |
+| first complete pattern run at ss_cold | trapezoidal rule, 0.2 ns step cap | 16.5 min |
+| wake run at ss_cold and ff_hot | trapezoidal rule, 0.2 ns step cap | 32 and 31 min |
+| whole CI (`bash .ci/run`), commit 4573aed | 8 cores | 46 min |
+| whole CI, commit 50fc861, with the wake run at fs_hot repeated with gear | 8 cores | over 78 min |
+
+A whole-macro run must stay under 12 minutes on one core, and none does yet. That budget stays open in signoff/pending, with the attempts made on the solver settings.
 
 ## Open items
 
