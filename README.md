@@ -33,7 +33,7 @@ Every analog block is hand-written SPICE on sg13_lv devices and is simulated fro
 
 ## Results
 
-Every figure below comes from simulating the schematic (no layout is drawn yet), in the `signoff run signoff/flowsense.toml` of the CI run of commit 50fc861 on 2026-12-25. Each row gives the worst corner of the five; a row with samples uses 30 fixed-seed mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off, and this one ends in `SIGNOFF OPEN`, with every miss listed in signoff/pending.
+Every figure below comes from simulating the schematic (no layout is drawn yet), in the `signoff run signoff/flowsense.toml` of the CI run of commit 50fc861 on 2026-12-25. Each row gives the worst corner of the five; a row with samples uses 30 fixed-seed mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off. This run ended in `SIGNOFF FAIL`, because the wake run at fs_hot stopped under the trapezoidal rule and signoff took it as failed although the deck repeated it with gear to the end. Those two rows are now listed in signoff/pending, and every other miss was already listed there.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
@@ -48,8 +48,8 @@ Every figure below comes from simulating the schematic (no layout is drawn yet),
 | tail_headroom | at least 0 mV | 43.1 mV | fs_hot | met |
 | cm_rejection | at most 10 mV | 0.28 mV | sf_hot | met |
 | rnm | at least 150 mV | 210 mV | fs_hot | met |
-| wake_time | at most 20 ns | 17.4 ns | sf_hot | met |
-| wake_retention | at least 512 bits | 512 bits at every corner | all | met |
+| wake_time | at most 20 ns | 17.4 ns (fs_hot not measured, see below) | sf_hot | open at fs_hot |
+| wake_retention | at least 512 bits | 512 bits at four corners | all but fs_hot | open at fs_hot |
 | pd_current | at most 1.0 uA | 2.05 uA | ff_hot | missed, open |
 | active_current | at most 1.5 mA | 0.486 mA | tt | met |
 | rail_stability | at least 50 degrees | 59.3 degrees | ss_cold | met |
@@ -134,7 +134,7 @@ Each whole-macro run is one ngspice thread of about 3,500 PSP transistors, and e
 | first complete pattern run at ss_cold | trapezoidal rule, 0.2 ns step cap | 16.5 min |
 | wake run at ss_cold and ff_hot | trapezoidal rule, 0.2 ns step cap | 32 and 31 min |
 | whole CI (`bash .ci/run`), commit 4573aed | 8 cores | 46 min |
-| whole CI, commit 50fc861, with the wake run at fs_hot repeated with gear | 8 cores | over 78 min |
+| whole CI, commit 50fc861, with the wake run at fs_hot repeated with gear | 8 cores | 81 min |
 
 A whole-macro run must stay under 12 minutes on one core, and none does yet. That budget stays open in signoff/pending, with the attempts made on the solver settings.
 
