@@ -48,7 +48,7 @@ Every figure below comes from simulating the schematic (no layout is drawn yet),
 | tail_headroom | at least 0 mV | 43.1 mV | fs_hot | met |
 | cm_rejection | at most 10 mV | 0.28 mV | sf_hot | met |
 | rnm | at least 150 mV | 210 mV | fs_hot | met |
-| wake_time | at most 20 ns | 17.4 ns (fs_hot not measured, see below) | sf_hot | open at fs_hot |
+| wake_time | at most 20 ns | 17.4 ns (fs_hot unmeasured in CI, see signoff/pending) | sf_hot | open at fs_hot |
 | wake_retention | at least 512 bits | 512 bits at four corners | all but fs_hot | open at fs_hot |
 | pd_current | at most 1.0 uA | 2.05 uA | ff_hot | missed, open |
 | active_current | at most 1.5 mA | 0.486 mA | tt | met |

@@ -46,3 +46,4 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **Bitcells flipped in the simulator with every wordline low.** The first wake run at tt lost 80 bits after the second wake. The waveforms showed ten cells of one column changing state at once, 1 ns after a read, with every wordline at 0 V and the bitlines quiet, in a 0.5 ns to 0.9 ns transient step. Newton had settled the cross-coupled cells in their other state over a long step. The whole-macro decks now cap the step at 0.2 ns, which cost 5 % on an 85 ns slice at tt, and the same wake run then kept all 512 bits.
 - **Gear integration stopped whole-macro runs with 'timestep too small'.** With gear and reltol = 1e-3, the pattern run stopped at ss_cold and fs_hot and the wake run at ss_cold and ff_hot, always reporting node clk, at times from 10 ns to 293 ns. Sparse instead of KLU, reltol = 5e-4, itl4 = 100, gmin = 1e-11, a looser abstol or vntol, rshunt = 1e12, first-order gear, 20 fF on CLK, a static clock on the Q-load flip-flops and a 0.1 ns or 0.2 ns step cap each moved the stop or left it in place. The trapezoidal rule with the 0.2 ns cap ran the pattern bench to the end at ss_cold and fs_hot, and the wake bench at ss_cold and ff_hot, with the pattern figures within 0.1 ns and 0.5 mV of the gear run at fs_hot. The pattern, wake and active decks use it, and the smaller benches keep gear.
 - **The trapezoidal rule stopped the wake run at fs_hot.** In the first whole CI run the wake bench stopped at 2.497 us at fs_hot with 'timestep too small', where gear had run the same corner to the end (512 bits kept, wake in 17.3 ns). Neither method runs every corner, so the whole-macro decks start with the trapezoidal rule and repeat a run that stops short once with gear, saying so in the run's log.
+- **The gear repeat does not satisfy signoff, still open.** In the second whole CI run the wake run at fs_hot stopped at 2.497 us under the trapezoidal rule, and the gear repeat ran to the end (17.3 ns wake, 512 bits kept, measured by the post script on its waveforms), but signoff reads the first run's stop in the log and takes the run as failed. wake_time and wake_retention stay open at fs_hot until one integration setting runs every corner.
