@@ -4,7 +4,7 @@ NPROC := $(shell nproc)
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-GENERATED := spice/flowsense.sp benches/stim/pattern.inc benches/stim/wake.inc benches/stim/active.inc
+GENERATED := spice/flowsense.sp benches/stim/pattern.inc benches/stim/wake.inc benches/stim/active.inc benches/stim/state.inc benches/stim/wake_state.inc
 
 .PHONY: all setup build sequencer generated pattern check test signoff clean
 

@@ -2,6 +2,7 @@
 .include $ROOT/spice/column.sp
 .include $ROOT/spice/flowsense.sp
 .include $ROOT/benches/stim/pattern.inc
+.include $ROOT/benches/stim/state.inc
 
 * supplies and reference
 Vdd vdd 0 {vdd}
@@ -18,51 +19,55 @@ Rwake1 wake1 0 1k
 Xmacro clk ce we a0 a1 a2 a3 be0 be1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd wake0 wake1 ready iref vdd 0 flowsense
 
-* Q loads: a kit flip-flop input, on a supply of its own, and 20 fF of wire on each pin
+* Q loads: one kit flip-flop on a supply of its own on Q0, its D-pin
+* capacitance (1.42 fF in the typical Liberty) on the other pins, and
+* 20 fF of wire on each pin
 Xload0 qff0 clk q0 vload vload 0 sg13g2_dfrbpq_1
 Cq0 q0 0 20f
-Xload1 qff1 clk q1 vload vload 0 sg13g2_dfrbpq_1
+Cload1 q1 0 1.42f
 Cq1 q1 0 20f
-Xload2 qff2 clk q2 vload vload 0 sg13g2_dfrbpq_1
+Cload2 q2 0 1.42f
 Cq2 q2 0 20f
-Xload3 qff3 clk q3 vload vload 0 sg13g2_dfrbpq_1
+Cload3 q3 0 1.42f
 Cq3 q3 0 20f
-Xload4 qff4 clk q4 vload vload 0 sg13g2_dfrbpq_1
+Cload4 q4 0 1.42f
 Cq4 q4 0 20f
-Xload5 qff5 clk q5 vload vload 0 sg13g2_dfrbpq_1
+Cload5 q5 0 1.42f
 Cq5 q5 0 20f
-Xload6 qff6 clk q6 vload vload 0 sg13g2_dfrbpq_1
+Cload6 q6 0 1.42f
 Cq6 q6 0 20f
-Xload7 qff7 clk q7 vload vload 0 sg13g2_dfrbpq_1
+Cload7 q7 0 1.42f
 Cq7 q7 0 20f
-Xload8 qff8 clk q8 vload vload 0 sg13g2_dfrbpq_1
+Cload8 q8 0 1.42f
 Cq8 q8 0 20f
-Xload9 qff9 clk q9 vload vload 0 sg13g2_dfrbpq_1
+Cload9 q9 0 1.42f
 Cq9 q9 0 20f
-Xload10 qff10 clk q10 vload vload 0 sg13g2_dfrbpq_1
+Cload10 q10 0 1.42f
 Cq10 q10 0 20f
-Xload11 qff11 clk q11 vload vload 0 sg13g2_dfrbpq_1
+Cload11 q11 0 1.42f
 Cq11 q11 0 20f
-Xload12 qff12 clk q12 vload vload 0 sg13g2_dfrbpq_1
+Cload12 q12 0 1.42f
 Cq12 q12 0 20f
-Xload13 qff13 clk q13 vload vload 0 sg13g2_dfrbpq_1
+Cload13 q13 0 1.42f
 Cq13 q13 0 20f
-Xload14 qff14 clk q14 vload vload 0 sg13g2_dfrbpq_1
+Cload14 q14 0 1.42f
 Cq14 q14 0 20f
-Xload15 qff15 clk q15 vload vload 0 sg13g2_dfrbpq_1
+Cload15 q15 0 1.42f
 Cq15 q15 0 20f
 
-* Integrate with the trapezoidal rule, and cap the step at 0.2 ns, because
-* longer steps let Newton flip bitcells with every wordline low. Gear
-* stopped some corners with 'timestep too small' and the trapezoidal rule
-* others, so a run that stops short is repeated once with gear below.
-.options method=trap reltol=1e-3 klu
+* Integrate with gear under a 0.2 ns step cap. The trapezoidal rule, and
+* gear with longer steps, let Newton flip held cells with every wordline
+* low. rshunt puts 0.1 pS on every node, because the collapsed domain's
+* operating point is singular at ss_cold without it (at most 2 nA in all).
+.options method=gear reltol=1e-3 rshunt=1e13 klu
 .save v(clk) v(vdd) v(xmacro.sae) v(xmacro.strobe) v(xmacro.vpre)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(xmacro.bl0) v(xmacro.bl1) v(xmacro.bl2) v(xmacro.bl3) v(xmacro.bl4) v(xmacro.bl5) v(xmacro.bl6) v(xmacro.bl7) v(xmacro.bl8) v(xmacro.bl9) v(xmacro.bl10) v(xmacro.bl11) v(xmacro.bl12) v(xmacro.bl13) v(xmacro.bl14) v(xmacro.bl15)
 .save v(xmacro.blb0) v(xmacro.blb1) v(xmacro.blb2) v(xmacro.blb3) v(xmacro.blb4) v(xmacro.blb5) v(xmacro.blb6) v(xmacro.blb7) v(xmacro.blb8) v(xmacro.blb9) v(xmacro.blb10) v(xmacro.blb11) v(xmacro.blb12) v(xmacro.blb13) v(xmacro.blb14) v(xmacro.blb15)
 * every wordline, for the check that no unaddressed one rises (DR-2)
 .save v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
+* every cell's Q node, for the check that no cell changes state unwritten
+.save v(xmacro.xcol0.xcell0.q) v(xmacro.xcol0.xcell1.q) v(xmacro.xcol0.xcell2.q) v(xmacro.xcol0.xcell3.q) v(xmacro.xcol0.xcell4.q) v(xmacro.xcol0.xcell5.q) v(xmacro.xcol0.xcell6.q) v(xmacro.xcol0.xcell7.q) v(xmacro.xcol0.xcell8.q) v(xmacro.xcol0.xcell9.q) v(xmacro.xcol0.xcell10.q) v(xmacro.xcol0.xcell11.q) v(xmacro.xcol0.xcell12.q) v(xmacro.xcol0.xcell13.q) v(xmacro.xcol0.xcell14.q) v(xmacro.xcol0.xcell15.q) v(xmacro.xcol1.xcell0.q) v(xmacro.xcol1.xcell1.q) v(xmacro.xcol1.xcell2.q) v(xmacro.xcol1.xcell3.q) v(xmacro.xcol1.xcell4.q) v(xmacro.xcol1.xcell5.q) v(xmacro.xcol1.xcell6.q) v(xmacro.xcol1.xcell7.q) v(xmacro.xcol1.xcell8.q) v(xmacro.xcol1.xcell9.q) v(xmacro.xcol1.xcell10.q) v(xmacro.xcol1.xcell11.q) v(xmacro.xcol1.xcell12.q) v(xmacro.xcol1.xcell13.q) v(xmacro.xcol1.xcell14.q) v(xmacro.xcol1.xcell15.q) v(xmacro.xcol2.xcell0.q) v(xmacro.xcol2.xcell1.q) v(xmacro.xcol2.xcell2.q) v(xmacro.xcol2.xcell3.q) v(xmacro.xcol2.xcell4.q) v(xmacro.xcol2.xcell5.q) v(xmacro.xcol2.xcell6.q) v(xmacro.xcol2.xcell7.q) v(xmacro.xcol2.xcell8.q) v(xmacro.xcol2.xcell9.q) v(xmacro.xcol2.xcell10.q) v(xmacro.xcol2.xcell11.q) v(xmacro.xcol2.xcell12.q) v(xmacro.xcol2.xcell13.q) v(xmacro.xcol2.xcell14.q) v(xmacro.xcol2.xcell15.q) v(xmacro.xcol3.xcell0.q) v(xmacro.xcol3.xcell1.q) v(xmacro.xcol3.xcell2.q) v(xmacro.xcol3.xcell3.q) v(xmacro.xcol3.xcell4.q) v(xmacro.xcol3.xcell5.q) v(xmacro.xcol3.xcell6.q) v(xmacro.xcol3.xcell7.q) v(xmacro.xcol3.xcell8.q) v(xmacro.xcol3.xcell9.q) v(xmacro.xcol3.xcell10.q) v(xmacro.xcol3.xcell11.q) v(xmacro.xcol3.xcell12.q) v(xmacro.xcol3.xcell13.q) v(xmacro.xcol3.xcell14.q) v(xmacro.xcol3.xcell15.q) v(xmacro.xcol4.xcell0.q) v(xmacro.xcol4.xcell1.q) v(xmacro.xcol4.xcell2.q) v(xmacro.xcol4.xcell3.q) v(xmacro.xcol4.xcell4.q) v(xmacro.xcol4.xcell5.q) v(xmacro.xcol4.xcell6.q) v(xmacro.xcol4.xcell7.q) v(xmacro.xcol4.xcell8.q) v(xmacro.xcol4.xcell9.q) v(xmacro.xcol4.xcell10.q) v(xmacro.xcol4.xcell11.q) v(xmacro.xcol4.xcell12.q) v(xmacro.xcol4.xcell13.q) v(xmacro.xcol4.xcell14.q) v(xmacro.xcol4.xcell15.q) v(xmacro.xcol5.xcell0.q) v(xmacro.xcol5.xcell1.q) v(xmacro.xcol5.xcell2.q) v(xmacro.xcol5.xcell3.q) v(xmacro.xcol5.xcell4.q) v(xmacro.xcol5.xcell5.q) v(xmacro.xcol5.xcell6.q) v(xmacro.xcol5.xcell7.q) v(xmacro.xcol5.xcell8.q) v(xmacro.xcol5.xcell9.q) v(xmacro.xcol5.xcell10.q) v(xmacro.xcol5.xcell11.q) v(xmacro.xcol5.xcell12.q) v(xmacro.xcol5.xcell13.q) v(xmacro.xcol5.xcell14.q) v(xmacro.xcol5.xcell15.q) v(xmacro.xcol6.xcell0.q) v(xmacro.xcol6.xcell1.q) v(xmacro.xcol6.xcell2.q) v(xmacro.xcol6.xcell3.q) v(xmacro.xcol6.xcell4.q) v(xmacro.xcol6.xcell5.q) v(xmacro.xcol6.xcell6.q) v(xmacro.xcol6.xcell7.q) v(xmacro.xcol6.xcell8.q) v(xmacro.xcol6.xcell9.q) v(xmacro.xcol6.xcell10.q) v(xmacro.xcol6.xcell11.q) v(xmacro.xcol6.xcell12.q) v(xmacro.xcol6.xcell13.q) v(xmacro.xcol6.xcell14.q) v(xmacro.xcol6.xcell15.q) v(xmacro.xcol7.xcell0.q) v(xmacro.xcol7.xcell1.q) v(xmacro.xcol7.xcell2.q) v(xmacro.xcol7.xcell3.q) v(xmacro.xcol7.xcell4.q) v(xmacro.xcol7.xcell5.q) v(xmacro.xcol7.xcell6.q) v(xmacro.xcol7.xcell7.q) v(xmacro.xcol7.xcell8.q) v(xmacro.xcol7.xcell9.q) v(xmacro.xcol7.xcell10.q) v(xmacro.xcol7.xcell11.q) v(xmacro.xcol7.xcell12.q) v(xmacro.xcol7.xcell13.q) v(xmacro.xcol7.xcell14.q) v(xmacro.xcol7.xcell15.q) v(xmacro.xcol8.xcell0.q) v(xmacro.xcol8.xcell1.q) v(xmacro.xcol8.xcell2.q) v(xmacro.xcol8.xcell3.q) v(xmacro.xcol8.xcell4.q) v(xmacro.xcol8.xcell5.q) v(xmacro.xcol8.xcell6.q) v(xmacro.xcol8.xcell7.q) v(xmacro.xcol8.xcell8.q) v(xmacro.xcol8.xcell9.q) v(xmacro.xcol8.xcell10.q) v(xmacro.xcol8.xcell11.q) v(xmacro.xcol8.xcell12.q) v(xmacro.xcol8.xcell13.q) v(xmacro.xcol8.xcell14.q) v(xmacro.xcol8.xcell15.q) v(xmacro.xcol9.xcell0.q) v(xmacro.xcol9.xcell1.q) v(xmacro.xcol9.xcell2.q) v(xmacro.xcol9.xcell3.q) v(xmacro.xcol9.xcell4.q) v(xmacro.xcol9.xcell5.q) v(xmacro.xcol9.xcell6.q) v(xmacro.xcol9.xcell7.q) v(xmacro.xcol9.xcell8.q) v(xmacro.xcol9.xcell9.q) v(xmacro.xcol9.xcell10.q) v(xmacro.xcol9.xcell11.q) v(xmacro.xcol9.xcell12.q) v(xmacro.xcol9.xcell13.q) v(xmacro.xcol9.xcell14.q) v(xmacro.xcol9.xcell15.q) v(xmacro.xcol10.xcell0.q) v(xmacro.xcol10.xcell1.q) v(xmacro.xcol10.xcell2.q) v(xmacro.xcol10.xcell3.q) v(xmacro.xcol10.xcell4.q) v(xmacro.xcol10.xcell5.q) v(xmacro.xcol10.xcell6.q) v(xmacro.xcol10.xcell7.q) v(xmacro.xcol10.xcell8.q) v(xmacro.xcol10.xcell9.q) v(xmacro.xcol10.xcell10.q) v(xmacro.xcol10.xcell11.q) v(xmacro.xcol10.xcell12.q) v(xmacro.xcol10.xcell13.q) v(xmacro.xcol10.xcell14.q) v(xmacro.xcol10.xcell15.q) v(xmacro.xcol11.xcell0.q) v(xmacro.xcol11.xcell1.q) v(xmacro.xcol11.xcell2.q) v(xmacro.xcol11.xcell3.q) v(xmacro.xcol11.xcell4.q) v(xmacro.xcol11.xcell5.q) v(xmacro.xcol11.xcell6.q) v(xmacro.xcol11.xcell7.q) v(xmacro.xcol11.xcell8.q) v(xmacro.xcol11.xcell9.q) v(xmacro.xcol11.xcell10.q) v(xmacro.xcol11.xcell11.q) v(xmacro.xcol11.xcell12.q) v(xmacro.xcol11.xcell13.q) v(xmacro.xcol11.xcell14.q) v(xmacro.xcol11.xcell15.q) v(xmacro.xcol12.xcell0.q) v(xmacro.xcol12.xcell1.q) v(xmacro.xcol12.xcell2.q) v(xmacro.xcol12.xcell3.q) v(xmacro.xcol12.xcell4.q) v(xmacro.xcol12.xcell5.q) v(xmacro.xcol12.xcell6.q) v(xmacro.xcol12.xcell7.q) v(xmacro.xcol12.xcell8.q) v(xmacro.xcol12.xcell9.q) v(xmacro.xcol12.xcell10.q) v(xmacro.xcol12.xcell11.q) v(xmacro.xcol12.xcell12.q) v(xmacro.xcol12.xcell13.q) v(xmacro.xcol12.xcell14.q) v(xmacro.xcol12.xcell15.q) v(xmacro.xcol13.xcell0.q) v(xmacro.xcol13.xcell1.q) v(xmacro.xcol13.xcell2.q) v(xmacro.xcol13.xcell3.q) v(xmacro.xcol13.xcell4.q) v(xmacro.xcol13.xcell5.q) v(xmacro.xcol13.xcell6.q) v(xmacro.xcol13.xcell7.q) v(xmacro.xcol13.xcell8.q) v(xmacro.xcol13.xcell9.q) v(xmacro.xcol13.xcell10.q) v(xmacro.xcol13.xcell11.q) v(xmacro.xcol13.xcell12.q) v(xmacro.xcol13.xcell13.q) v(xmacro.xcol13.xcell14.q) v(xmacro.xcol13.xcell15.q) v(xmacro.xcol14.xcell0.q) v(xmacro.xcol14.xcell1.q) v(xmacro.xcol14.xcell2.q) v(xmacro.xcol14.xcell3.q) v(xmacro.xcol14.xcell4.q) v(xmacro.xcol14.xcell5.q) v(xmacro.xcol14.xcell6.q) v(xmacro.xcol14.xcell7.q) v(xmacro.xcol14.xcell8.q) v(xmacro.xcol14.xcell9.q) v(xmacro.xcol14.xcell10.q) v(xmacro.xcol14.xcell11.q) v(xmacro.xcol14.xcell12.q) v(xmacro.xcol14.xcell13.q) v(xmacro.xcol14.xcell14.q) v(xmacro.xcol14.xcell15.q) v(xmacro.xcol15.xcell0.q) v(xmacro.xcol15.xcell1.q) v(xmacro.xcol15.xcell2.q) v(xmacro.xcol15.xcell3.q) v(xmacro.xcol15.xcell4.q) v(xmacro.xcol15.xcell5.q) v(xmacro.xcol15.xcell6.q) v(xmacro.xcol15.xcell7.q) v(xmacro.xcol15.xcell8.q) v(xmacro.xcol15.xcell9.q) v(xmacro.xcol15.xcell10.q) v(xmacro.xcol15.xcell11.q) v(xmacro.xcol15.xcell12.q) v(xmacro.xcol15.xcell13.q) v(xmacro.xcol15.xcell14.q) v(xmacro.xcol15.xcell15.q)
 .tran 1n 725n 0 0.2n
 
 .control
@@ -70,15 +75,7 @@ set wr_singlescale
 set wr_vecnames
 run
 
-* repeat a run that stopped short with gear
-let stop_reached = time[length(time) - 1]
-if stop_reached < 725e-9 * 0.999
-  echo "trapezoidal run stopped at $&stop_reached s, repeated with gear"
-  reset
-  option method=gear
-  run
-end
-
+wrdata cells.txt v(xmacro.xcol0.xcell0.q) v(xmacro.xcol0.xcell1.q) v(xmacro.xcol0.xcell2.q) v(xmacro.xcol0.xcell3.q) v(xmacro.xcol0.xcell4.q) v(xmacro.xcol0.xcell5.q) v(xmacro.xcol0.xcell6.q) v(xmacro.xcol0.xcell7.q) v(xmacro.xcol0.xcell8.q) v(xmacro.xcol0.xcell9.q) v(xmacro.xcol0.xcell10.q) v(xmacro.xcol0.xcell11.q) v(xmacro.xcol0.xcell12.q) v(xmacro.xcol0.xcell13.q) v(xmacro.xcol0.xcell14.q) v(xmacro.xcol0.xcell15.q) v(xmacro.xcol1.xcell0.q) v(xmacro.xcol1.xcell1.q) v(xmacro.xcol1.xcell2.q) v(xmacro.xcol1.xcell3.q) v(xmacro.xcol1.xcell4.q) v(xmacro.xcol1.xcell5.q) v(xmacro.xcol1.xcell6.q) v(xmacro.xcol1.xcell7.q) v(xmacro.xcol1.xcell8.q) v(xmacro.xcol1.xcell9.q) v(xmacro.xcol1.xcell10.q) v(xmacro.xcol1.xcell11.q) v(xmacro.xcol1.xcell12.q) v(xmacro.xcol1.xcell13.q) v(xmacro.xcol1.xcell14.q) v(xmacro.xcol1.xcell15.q) v(xmacro.xcol2.xcell0.q) v(xmacro.xcol2.xcell1.q) v(xmacro.xcol2.xcell2.q) v(xmacro.xcol2.xcell3.q) v(xmacro.xcol2.xcell4.q) v(xmacro.xcol2.xcell5.q) v(xmacro.xcol2.xcell6.q) v(xmacro.xcol2.xcell7.q) v(xmacro.xcol2.xcell8.q) v(xmacro.xcol2.xcell9.q) v(xmacro.xcol2.xcell10.q) v(xmacro.xcol2.xcell11.q) v(xmacro.xcol2.xcell12.q) v(xmacro.xcol2.xcell13.q) v(xmacro.xcol2.xcell14.q) v(xmacro.xcol2.xcell15.q) v(xmacro.xcol3.xcell0.q) v(xmacro.xcol3.xcell1.q) v(xmacro.xcol3.xcell2.q) v(xmacro.xcol3.xcell3.q) v(xmacro.xcol3.xcell4.q) v(xmacro.xcol3.xcell5.q) v(xmacro.xcol3.xcell6.q) v(xmacro.xcol3.xcell7.q) v(xmacro.xcol3.xcell8.q) v(xmacro.xcol3.xcell9.q) v(xmacro.xcol3.xcell10.q) v(xmacro.xcol3.xcell11.q) v(xmacro.xcol3.xcell12.q) v(xmacro.xcol3.xcell13.q) v(xmacro.xcol3.xcell14.q) v(xmacro.xcol3.xcell15.q) v(xmacro.xcol4.xcell0.q) v(xmacro.xcol4.xcell1.q) v(xmacro.xcol4.xcell2.q) v(xmacro.xcol4.xcell3.q) v(xmacro.xcol4.xcell4.q) v(xmacro.xcol4.xcell5.q) v(xmacro.xcol4.xcell6.q) v(xmacro.xcol4.xcell7.q) v(xmacro.xcol4.xcell8.q) v(xmacro.xcol4.xcell9.q) v(xmacro.xcol4.xcell10.q) v(xmacro.xcol4.xcell11.q) v(xmacro.xcol4.xcell12.q) v(xmacro.xcol4.xcell13.q) v(xmacro.xcol4.xcell14.q) v(xmacro.xcol4.xcell15.q) v(xmacro.xcol5.xcell0.q) v(xmacro.xcol5.xcell1.q) v(xmacro.xcol5.xcell2.q) v(xmacro.xcol5.xcell3.q) v(xmacro.xcol5.xcell4.q) v(xmacro.xcol5.xcell5.q) v(xmacro.xcol5.xcell6.q) v(xmacro.xcol5.xcell7.q) v(xmacro.xcol5.xcell8.q) v(xmacro.xcol5.xcell9.q) v(xmacro.xcol5.xcell10.q) v(xmacro.xcol5.xcell11.q) v(xmacro.xcol5.xcell12.q) v(xmacro.xcol5.xcell13.q) v(xmacro.xcol5.xcell14.q) v(xmacro.xcol5.xcell15.q) v(xmacro.xcol6.xcell0.q) v(xmacro.xcol6.xcell1.q) v(xmacro.xcol6.xcell2.q) v(xmacro.xcol6.xcell3.q) v(xmacro.xcol6.xcell4.q) v(xmacro.xcol6.xcell5.q) v(xmacro.xcol6.xcell6.q) v(xmacro.xcol6.xcell7.q) v(xmacro.xcol6.xcell8.q) v(xmacro.xcol6.xcell9.q) v(xmacro.xcol6.xcell10.q) v(xmacro.xcol6.xcell11.q) v(xmacro.xcol6.xcell12.q) v(xmacro.xcol6.xcell13.q) v(xmacro.xcol6.xcell14.q) v(xmacro.xcol6.xcell15.q) v(xmacro.xcol7.xcell0.q) v(xmacro.xcol7.xcell1.q) v(xmacro.xcol7.xcell2.q) v(xmacro.xcol7.xcell3.q) v(xmacro.xcol7.xcell4.q) v(xmacro.xcol7.xcell5.q) v(xmacro.xcol7.xcell6.q) v(xmacro.xcol7.xcell7.q) v(xmacro.xcol7.xcell8.q) v(xmacro.xcol7.xcell9.q) v(xmacro.xcol7.xcell10.q) v(xmacro.xcol7.xcell11.q) v(xmacro.xcol7.xcell12.q) v(xmacro.xcol7.xcell13.q) v(xmacro.xcol7.xcell14.q) v(xmacro.xcol7.xcell15.q) v(xmacro.xcol8.xcell0.q) v(xmacro.xcol8.xcell1.q) v(xmacro.xcol8.xcell2.q) v(xmacro.xcol8.xcell3.q) v(xmacro.xcol8.xcell4.q) v(xmacro.xcol8.xcell5.q) v(xmacro.xcol8.xcell6.q) v(xmacro.xcol8.xcell7.q) v(xmacro.xcol8.xcell8.q) v(xmacro.xcol8.xcell9.q) v(xmacro.xcol8.xcell10.q) v(xmacro.xcol8.xcell11.q) v(xmacro.xcol8.xcell12.q) v(xmacro.xcol8.xcell13.q) v(xmacro.xcol8.xcell14.q) v(xmacro.xcol8.xcell15.q) v(xmacro.xcol9.xcell0.q) v(xmacro.xcol9.xcell1.q) v(xmacro.xcol9.xcell2.q) v(xmacro.xcol9.xcell3.q) v(xmacro.xcol9.xcell4.q) v(xmacro.xcol9.xcell5.q) v(xmacro.xcol9.xcell6.q) v(xmacro.xcol9.xcell7.q) v(xmacro.xcol9.xcell8.q) v(xmacro.xcol9.xcell9.q) v(xmacro.xcol9.xcell10.q) v(xmacro.xcol9.xcell11.q) v(xmacro.xcol9.xcell12.q) v(xmacro.xcol9.xcell13.q) v(xmacro.xcol9.xcell14.q) v(xmacro.xcol9.xcell15.q) v(xmacro.xcol10.xcell0.q) v(xmacro.xcol10.xcell1.q) v(xmacro.xcol10.xcell2.q) v(xmacro.xcol10.xcell3.q) v(xmacro.xcol10.xcell4.q) v(xmacro.xcol10.xcell5.q) v(xmacro.xcol10.xcell6.q) v(xmacro.xcol10.xcell7.q) v(xmacro.xcol10.xcell8.q) v(xmacro.xcol10.xcell9.q) v(xmacro.xcol10.xcell10.q) v(xmacro.xcol10.xcell11.q) v(xmacro.xcol10.xcell12.q) v(xmacro.xcol10.xcell13.q) v(xmacro.xcol10.xcell14.q) v(xmacro.xcol10.xcell15.q) v(xmacro.xcol11.xcell0.q) v(xmacro.xcol11.xcell1.q) v(xmacro.xcol11.xcell2.q) v(xmacro.xcol11.xcell3.q) v(xmacro.xcol11.xcell4.q) v(xmacro.xcol11.xcell5.q) v(xmacro.xcol11.xcell6.q) v(xmacro.xcol11.xcell7.q) v(xmacro.xcol11.xcell8.q) v(xmacro.xcol11.xcell9.q) v(xmacro.xcol11.xcell10.q) v(xmacro.xcol11.xcell11.q) v(xmacro.xcol11.xcell12.q) v(xmacro.xcol11.xcell13.q) v(xmacro.xcol11.xcell14.q) v(xmacro.xcol11.xcell15.q) v(xmacro.xcol12.xcell0.q) v(xmacro.xcol12.xcell1.q) v(xmacro.xcol12.xcell2.q) v(xmacro.xcol12.xcell3.q) v(xmacro.xcol12.xcell4.q) v(xmacro.xcol12.xcell5.q) v(xmacro.xcol12.xcell6.q) v(xmacro.xcol12.xcell7.q) v(xmacro.xcol12.xcell8.q) v(xmacro.xcol12.xcell9.q) v(xmacro.xcol12.xcell10.q) v(xmacro.xcol12.xcell11.q) v(xmacro.xcol12.xcell12.q) v(xmacro.xcol12.xcell13.q) v(xmacro.xcol12.xcell14.q) v(xmacro.xcol12.xcell15.q) v(xmacro.xcol13.xcell0.q) v(xmacro.xcol13.xcell1.q) v(xmacro.xcol13.xcell2.q) v(xmacro.xcol13.xcell3.q) v(xmacro.xcol13.xcell4.q) v(xmacro.xcol13.xcell5.q) v(xmacro.xcol13.xcell6.q) v(xmacro.xcol13.xcell7.q) v(xmacro.xcol13.xcell8.q) v(xmacro.xcol13.xcell9.q) v(xmacro.xcol13.xcell10.q) v(xmacro.xcol13.xcell11.q) v(xmacro.xcol13.xcell12.q) v(xmacro.xcol13.xcell13.q) v(xmacro.xcol13.xcell14.q) v(xmacro.xcol13.xcell15.q) v(xmacro.xcol14.xcell0.q) v(xmacro.xcol14.xcell1.q) v(xmacro.xcol14.xcell2.q) v(xmacro.xcol14.xcell3.q) v(xmacro.xcol14.xcell4.q) v(xmacro.xcol14.xcell5.q) v(xmacro.xcol14.xcell6.q) v(xmacro.xcol14.xcell7.q) v(xmacro.xcol14.xcell8.q) v(xmacro.xcol14.xcell9.q) v(xmacro.xcol14.xcell10.q) v(xmacro.xcol14.xcell11.q) v(xmacro.xcol14.xcell12.q) v(xmacro.xcol14.xcell13.q) v(xmacro.xcol14.xcell14.q) v(xmacro.xcol14.xcell15.q) v(xmacro.xcol15.xcell0.q) v(xmacro.xcol15.xcell1.q) v(xmacro.xcol15.xcell2.q) v(xmacro.xcol15.xcell3.q) v(xmacro.xcol15.xcell4.q) v(xmacro.xcol15.xcell5.q) v(xmacro.xcol15.xcell6.q) v(xmacro.xcol15.xcell7.q) v(xmacro.xcol15.xcell8.q) v(xmacro.xcol15.xcell9.q) v(xmacro.xcol15.xcell10.q) v(xmacro.xcol15.xcell11.q) v(xmacro.xcol15.xcell12.q) v(xmacro.xcol15.xcell13.q) v(xmacro.xcol15.xcell14.q) v(xmacro.xcol15.xcell15.q)
 wrdata pattern.txt v(clk) v(vdd) v(xmacro.sae) v(xmacro.strobe) v(xmacro.vpre) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xmacro.bl0) v(xmacro.bl1) v(xmacro.bl2) v(xmacro.bl3) v(xmacro.bl4) v(xmacro.bl5) v(xmacro.bl6) v(xmacro.bl7) v(xmacro.bl8) v(xmacro.bl9) v(xmacro.bl10) v(xmacro.bl11) v(xmacro.bl12) v(xmacro.bl13) v(xmacro.bl14) v(xmacro.bl15) v(xmacro.blb0) v(xmacro.blb1) v(xmacro.blb2) v(xmacro.blb3) v(xmacro.blb4) v(xmacro.blb5) v(xmacro.blb6) v(xmacro.blb7) v(xmacro.blb8) v(xmacro.blb9) v(xmacro.blb10) v(xmacro.blb11) v(xmacro.blb12) v(xmacro.blb13) v(xmacro.blb14) v(xmacro.blb15) v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
 .endc
 .end

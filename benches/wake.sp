@@ -2,6 +2,7 @@
 .include $ROOT/spice/column.sp
 .include $ROOT/spice/flowsense.sp
 .include $ROOT/benches/stim/wake.inc
+.include $ROOT/benches/stim/wake_state.inc
 
 * supplies and reference
 Vdd vdd 0 {vdd}
@@ -18,63 +19,56 @@ Rwake1 wake1 0 1k
 Xmacro clk ce we a0 a1 a2 a3 be0 be1 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd wake0 wake1 ready iref vdd 0 flowsense
 
-* Q loads: a kit flip-flop input, on a supply of its own, and 20 fF of wire on each pin
+* Q loads: one kit flip-flop on a supply of its own on Q0, its D-pin
+* capacitance (1.42 fF in the typical Liberty) on the other pins, and
+* 20 fF of wire on each pin
 Xload0 qff0 clk q0 vload vload 0 sg13g2_dfrbpq_1
 Cq0 q0 0 20f
-Xload1 qff1 clk q1 vload vload 0 sg13g2_dfrbpq_1
+Cload1 q1 0 1.42f
 Cq1 q1 0 20f
-Xload2 qff2 clk q2 vload vload 0 sg13g2_dfrbpq_1
+Cload2 q2 0 1.42f
 Cq2 q2 0 20f
-Xload3 qff3 clk q3 vload vload 0 sg13g2_dfrbpq_1
+Cload3 q3 0 1.42f
 Cq3 q3 0 20f
-Xload4 qff4 clk q4 vload vload 0 sg13g2_dfrbpq_1
+Cload4 q4 0 1.42f
 Cq4 q4 0 20f
-Xload5 qff5 clk q5 vload vload 0 sg13g2_dfrbpq_1
+Cload5 q5 0 1.42f
 Cq5 q5 0 20f
-Xload6 qff6 clk q6 vload vload 0 sg13g2_dfrbpq_1
+Cload6 q6 0 1.42f
 Cq6 q6 0 20f
-Xload7 qff7 clk q7 vload vload 0 sg13g2_dfrbpq_1
+Cload7 q7 0 1.42f
 Cq7 q7 0 20f
-Xload8 qff8 clk q8 vload vload 0 sg13g2_dfrbpq_1
+Cload8 q8 0 1.42f
 Cq8 q8 0 20f
-Xload9 qff9 clk q9 vload vload 0 sg13g2_dfrbpq_1
+Cload9 q9 0 1.42f
 Cq9 q9 0 20f
-Xload10 qff10 clk q10 vload vload 0 sg13g2_dfrbpq_1
+Cload10 q10 0 1.42f
 Cq10 q10 0 20f
-Xload11 qff11 clk q11 vload vload 0 sg13g2_dfrbpq_1
+Cload11 q11 0 1.42f
 Cq11 q11 0 20f
-Xload12 qff12 clk q12 vload vload 0 sg13g2_dfrbpq_1
+Cload12 q12 0 1.42f
 Cq12 q12 0 20f
-Xload13 qff13 clk q13 vload vload 0 sg13g2_dfrbpq_1
+Cload13 q13 0 1.42f
 Cq13 q13 0 20f
-Xload14 qff14 clk q14 vload vload 0 sg13g2_dfrbpq_1
+Cload14 q14 0 1.42f
 Cq14 q14 0 20f
-Xload15 qff15 clk q15 vload vload 0 sg13g2_dfrbpq_1
+Cload15 q15 0 1.42f
 Cq15 q15 0 20f
 
-* Integrate with the trapezoidal rule, and cap the step at 0.2 ns, because
-* longer steps let Newton flip bitcells with every wordline low. Gear
-* stopped some corners with 'timestep too small' and the trapezoidal rule
-* others, so a run that stops short is repeated once with gear below.
-.options method=trap reltol=1e-3 klu
+* Integrate with gear under a 0.2 ns step cap. The trapezoidal rule, and
+* gear with longer steps, let Newton flip held cells with every wordline
+* low. rshunt puts 0.1 pS on every node, because the collapsed domain's
+* operating point is singular at ss_cold without it (at most 2 nA in all).
+.options method=gear reltol=1e-3 rshunt=1e13 klu
 .save v(clk) v(vdd) v(pd) i(vdd) v(xmacro.sae) v(xmacro.vddp) v(xmacro.vbn) v(xmacro.vpre)
 .save @n.xmacro.xpdc.xheader.nsg13_lv_pmos[ids] v(xmacro.xbias.r)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.tran 1n 2565n 0 0.2n
+.tran 1n 2375n 0 0.2n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-
-* repeat a run that stopped short with gear
-let stop_reached = time[length(time) - 1]
-if stop_reached < 2565e-9 * 0.999
-  echo "trapezoidal run stopped at $&stop_reached s, repeated with gear"
-  reset
-  option method=gear
-  run
-end
 
 let i_vdd = -i(vdd)
 let i_vddp = @n.xmacro.xpdc.xheader.nsg13_lv_pmos[ids]

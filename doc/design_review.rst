@@ -1,7 +1,7 @@
 flowsense design review
 =======================
 
-Findings DR-1 to DR-12 come from the review of the plan, made from the requirements and the plan alone before design work; each is a concrete failing case, and the plan was changed for each. A second reading of the plan added the cases R2-1 to R2-4, each of which held for the plan. The status column says whether the test or run that covers a finding exists now or comes with a later part.
+Findings DR-1 to DR-12 come from the review of the plan, made from the requirements and the plan alone before design work; each is a concrete failing case, and the plan was changed for each. A second reading of the plan added the cases R2-1 to R2-4, each of which held for the plan. The review of the first cut found DR-13 to DR-21, of which the table holds those whose fix exists now. The status column says whether the test or run that covers a finding exists now or comes with a later part.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,13 @@ Findings DR-1 to DR-12 come from the review of the plan, made from the requireme
      - medium
      - A short script of the project's own measures both rules on the drawn column.
      - Comes with the column's layout, and must pass on it before the row layout_rule_script leaves signoff/pending.
+   * - DR-20
+     - The measured run times did not fit the compute budget, sixteen Q-load flip-flops cost about 11 % of each whole-macro run, and the wake bench spent 16 write cycles before its first power-down.
+     - medium
+     - One kit flip-flop loads Q0 and its D-pin capacitance the other fifteen pins. The wake bench starts in power-down from its operating point with the data preset, and both power-downs last 1 us. A step that grows through power-down is not built, because ngspice's step cap is one figure for the whole run.
+     - Every whole-macro run's time in the README, from the CI run. Covered now for the times; the budget lines stay in signoff/pending while they are missed.
+   * - DR-21
+     - The trapezoidal rule flipped held cells in one 0.2 ns step, the operating point failed at ss_cold and left every cell metastable elsewhere, and gear stopped runs with 'timestep too small' at node clk.
+     - high
+     - Gear under a 0.2 ns cap with rshunt = 1e13 and every cell and the Q-load flip-flop set by .ic. The stop at node clk is a NaN in a Newton iterate that every step cut meets again, named at the first node of the matrix (design notes).
+     - The pattern bench's unwritten_changes at every corner (project row unwritten_cells, at most 0), and every whole-macro run reaching its end in the CI run. Covered now. The consistency run under a second setting is recorded in the design notes.

@@ -2,6 +2,8 @@
 
 import os
 
+import numpy as np
+
 from . import sequence
 from .reads import clock_edges, edge_near, glitches, judge_word
 from .waves import MeasureError, main, read_wrdata, value_at, crossings
@@ -17,6 +19,31 @@ def columns():
     names += [f"{MACRO}.blb{bit}" for bit in range(sequence.BITS)]
     names += [f"{MACRO}.wl{word}" for word in range(sequence.WORDS)]
     return names
+
+
+def cell_columns():
+    return ["time"] + [cell_node(bit, word) for bit in range(sequence.BITS) for word in range(sequence.WORDS)]
+
+
+def cell_node(bit, word):
+    return f"{MACRO}.xcol{bit}.xcell{word}.q"
+
+
+def unwritten_changes(t, cells, wordlines, vdd, window_s=2 * NS):
+    """Cell state changes with no wordline pulse on that word just before (DR-21).
+
+    A cell may change state only while its wordline is up, so a change is
+    counted unless the word's wordline rose above VDD/2 within window_s
+    before it.
+    """
+    count = 0
+    for (bit, word), q in cells.items():
+        state = q > vdd / 2
+        for index in np.nonzero(state[1:] != state[:-1])[0] + 1:
+            recent = (t >= t[index] - window_s) & (t <= t[index])
+            if wordlines[word][recent].max() < vdd / 2:
+                count += 1
+    return count
 
 
 def stray_wordline(waves, edges, accesses):
@@ -127,9 +154,23 @@ def measure_pattern(waves, accesses):
     return figures
 
 
+def measure_cells(waves, cell_waves):
+    """Count the unwritten cell changes, on the same time points as the main record."""
+    t = waves["time"]
+    if len(cell_waves["time"]) != len(t) or not np.allclose(cell_waves["time"], t, rtol=0, atol=1e-15):
+        raise MeasureError("the cell record and the main record have different time points")
+    vdd = float(waves["vdd"][0])
+    cells = {(bit, word): cell_waves[cell_node(bit, word)] for bit in range(sequence.BITS) for word in range(sequence.WORDS)}
+    wordlines = [waves[f"{MACRO}.wl{word}"] for word in range(sequence.WORDS)]
+    return unwritten_changes(t, cells, wordlines, vdd)
+
+
 def measure(folder):
     waves = read_wrdata(os.path.join(folder, "pattern.txt"), columns())
-    return measure_pattern(waves, sequence.pattern_accesses())
+    figures = measure_pattern(waves, sequence.pattern_accesses())
+    cell_waves = read_wrdata(os.path.join(folder, "cells.txt"), cell_columns())
+    figures["unwritten_changes"] = measure_cells(waves, cell_waves)
+    return figures
 
 
 if __name__ == "__main__":

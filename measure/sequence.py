@@ -62,7 +62,7 @@ def pattern_stop_ns():
     return edge_ns(len(pattern_accesses()))
 
 
-# Wake bench: write, power down twice, read all words after each wake
+# Wake bench: start in power-down with the data preset, read all words after each wake
 WAKE_PD_NS = 1000.0
 WAKE_SETTINGS = 0
 ENTRY_OFFSET_NS = 5.3         # power-down entry, after the last access has ended
@@ -77,17 +77,17 @@ def wake_data(word):
 def wake_plan():
     """Cycles of the wake bench and its power-down windows, (entry, release) in ns.
 
-    The first release comes 0.3 ns after a falling edge, the second 1 ns
-    before a rising edge. READY rises on the first rising edge after each
-    release (WAKE = 0), HOLD clears at the falling edge after that, and
-    the reads start on the following rising edge.
+    The bench starts in power-down, with the words of wake_data preset on
+    the cells, so the first window opens at 0. The first release comes
+    0.3 ns after a falling edge, the second 1 ns before a rising edge.
+    READY rises on the first rising edge after each release (WAKE = 0),
+    HOLD clears at the falling edge after that, and the reads start on the
+    following rising edge.
     """
-    cycles = [Access("idle"), Access("idle"), Access("idle")]
-    for word in range(WORDS):
-        cycles.append(Access("write", word, wake_data(word), "write"))
+    cycles = []
     windows = []
+    entry = 0.0
     for number, offset in enumerate(RELEASE_OFFSETS_NS):
-        entry = edge_ns(len(cycles)) + ENTRY_OFFSET_NS
         release_cycle = len(cycles) + int(round(WAKE_PD_NS / PERIOD_NS))
         release = edge_ns(release_cycle) + offset
         windows.append((entry, release))
@@ -96,6 +96,7 @@ def wake_plan():
         cycles.append(Access("idle", tag="ready"))
         for word in range(WORDS):
             cycles.append(Access("read", word, wake_data(word), f"wake{number + 1}"))
+        entry = edge_ns(len(cycles)) + ENTRY_OFFSET_NS
     cycles.append(Access("idle"))
     return cycles, windows
 

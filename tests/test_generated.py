@@ -11,7 +11,7 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 
 CASES = [
     ("scripts/make_top.py", "spice", ["flowsense.sp"]),
-    ("scripts/make_stimulus.py", "benches/stim", ["pattern.inc", "wake.inc", "active.inc"]),
+    ("scripts/make_stimulus.py", "benches/stim", ["pattern.inc", "wake.inc", "active.inc", "state.inc", "wake_state.inc"]),
 ]
 
 

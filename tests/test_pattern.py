@@ -65,3 +65,27 @@ def test_stuck_bit_is_wrong():
 def test_bad_input_fails(name):
     with pytest.raises(MeasureError):
         run(name)
+
+
+def run_cells(name):
+    waves = read_wrdata(os.path.join(CASES, "cells_main.txt"), pattern.columns())
+    cell_waves = read_wrdata(os.path.join(CASES, name), pattern.cell_columns())
+    return pattern.measure_cells(waves, cell_waves)
+
+
+def test_written_cells_are_not_counted():
+    assert run_cells("cells_written.txt") == 0
+
+
+def test_unwritten_changes_are_counted():
+    assert run_cells("cells_unwritten.txt") == 2
+
+
+def test_cell_record_on_other_time_points_fails():
+    with pytest.raises(MeasureError):
+        run_cells("cells_other_times.txt")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(MeasureError):
+        run_cells("cells_missing.txt")

@@ -34,16 +34,16 @@ class Signal:
         self.go(at_s + width_s, base)
 
 
-def write_table(path, signals, stop_s, drop=(), garble=None):
+def write_table(path, signals, stop_s, drop=(), garble=None, extra_times=(), digits=5):
     """Write signals on the union of their breakpoints, as wrdata would."""
-    times = sorted({t for signal in signals.values() for t in signal.times if t <= stop_s} | {stop_s})
+    times = sorted({t for signal in signals.values() for t in signal.times if t <= stop_s} | {stop_s} | set(extra_times))
     times = np.array(times)
     names = [name for name in signals if name not in drop]
     with open(path, "w") as handle:
         handle.write(" ".join(["time"] + [name if name.startswith("i_") else f"v({name})" for name in names]) + "\n")
         for row, at in enumerate(times):
             values = [np.interp(at, signals[name].times, signals[name].values) for name in names]
-            fields = [f"{at:.7e}"] + [f"{value:.5e}" for value in values]
+            fields = [f"{at:.7e}"] + [f"{value:.{digits}g}" if digits < 5 else f"{value:.5e}" for value in values]
             if garble is not None and row == garble:
                 fields[3] = "1.2e-0x"
             handle.write(" ".join(fields) + "\n")
@@ -135,6 +135,28 @@ def pattern_signals(slow_rise_ns, slow_fall_ns, least_split_mv, glitch=False, wr
     signals.update({f"{MACRO}.blb{bit}": blb[bit] for bit in range(16)})
     signals.update({f"{MACRO}.wl{word}": wl[word] for word in range(16)})
     return signals, stop_s
+
+
+def cell_signals(unwritten=()):
+    """Q node of every cell: the pattern cases' two writes, 0.6 ns after their edges.
+
+    unwritten lists (bit, word, cycle, at_ns) changes with the word's
+    wordline low.
+    """
+    cells = {(bit, word): Signal(0.0) for bit in range(16) for word in range(16)}
+    for cycle, step in enumerate(PATTERN_ACCESSES):
+        if step.op != "write":
+            continue
+        edge_s = sequence.edge_ns(cycle) * NS
+        for bit in range(16):
+            cell = cells[(bit, step.address)]
+            level = VDD if (step.data >> bit) & 1 else 0.0
+            if level != cell.values[-1]:
+                cell.go(edge_s + 0.6 * NS, level)
+    for bit, word, cycle, at_ns in unwritten:
+        cell = cells[(bit, word)]
+        cell.go(sequence.edge_ns(cycle) * NS + at_ns * NS, VDD - cell.values[-1])
+    return {f"{MACRO}.xcol{bit}.xcell{word}.q": cell for (bit, word), cell in cells.items()}
 
 
 # Wake cases: two short power-downs, each followed by two reads
@@ -243,6 +265,20 @@ def main():
     write_table(os.path.join(folder, "garbled.txt"), signals, stop, garble=40)
     signals[f"{MACRO}.sae"] = Signal(0.0)
     write_table(os.path.join(folder, "sae_dead.txt"), signals, stop)
+
+    # cell records beside one main record, on its time points: written
+    # changes only, then two unwritten ones (an unaddressed word in a
+    # read, and the read word 5 ns after its edge)
+    signals, stop = pattern_signals(2.1, 2.7, 95)
+    written = cell_signals()
+    unwritten = cell_signals(unwritten=((2, 9, 6, 3.0), (5, 3, 7, 5.0)))
+    grid = {t for table in (written, unwritten) for signal in table.values() for t in signal.times if t <= stop}
+    write_table(os.path.join(folder, "cells_main.txt"), signals, stop, extra_times=grid)
+    main_times = {t for signal in signals.values() for t in signal.times if t <= stop} | {stop}
+    write_table(os.path.join(folder, "cells_written.txt"), written, stop, extra_times=grid | main_times, digits=3)
+    write_table(os.path.join(folder, "cells_unwritten.txt"), unwritten, stop, extra_times=grid | main_times, digits=3)
+    write_table(os.path.join(folder, "cells_other_times.txt"), written, stop, digits=3)
+    write_table(os.path.join(folder, "cells_missing.txt"), written, stop, drop=(f"{MACRO}.xcol4.xcell2.q",), extra_times=grid | main_times, digits=3)
 
     # wake cases
     folder = os.path.join(HERE, "wake")
