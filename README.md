@@ -33,14 +33,14 @@ Every analog block is hand-written SPICE on sg13_lv devices and is simulated fro
 
 ## Results
 
-Every figure below comes from simulating the schematic (no layout is drawn yet), in the `signoff run signoff/flowsense.toml` of the CI run of commit 50fc861 on 2026-12-25. Each row gives the worst corner of the five; a row with samples uses 30 fixed-seed mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off. This run ended in `SIGNOFF FAIL`, because the wake run at fs_hot stopped under the trapezoidal rule and signoff took it as failed although the deck repeated it with gear to the end. Those two rows are now listed in signoff/pending, and every other miss was already listed there.
+Every figure below comes from simulating the schematic (no layout is drawn yet), in the `signoff run signoff/flowsense.toml` of `bash .ci/run` on a clean clone of commit 9771f3d on 2026-12-25. Each row gives the worst corner of the five; a row with samples uses 30 fixed-seed mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off. This run ended in `SIGNOFF OPEN`: every whole-macro run reached its end at every corner, and every row that failed is listed in signoff/pending.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
 | function_tt | at least 512 bits | 512 bits | tt | met |
 | pattern | at least 512 bits | 512 bits at every corner | all | met |
-| read_access | at most 4 ns | 2.87 ns | sf_hot | met |
-| bl_split (at SAE) | at least 80 mV | 422 mV | ss_cold | met |
+| read_access | at most 4 ns | 2.83 ns | ss_cold | met |
+| bl_split (at SAE) | at least 80 mV | 441 mV | ss_cold | met |
 | offset_sigma | at most 8 mV | 3.92 mV | tt | met |
 | offset_sigma_stretch | at most 5 mV | 3.92 mV | tt | met |
 | rail_margin | at least 50 mV | 95.5 mV | sf_hot | met |
@@ -48,10 +48,10 @@ Every figure below comes from simulating the schematic (no layout is drawn yet),
 | tail_headroom | at least 0 mV | 43.1 mV | fs_hot | met |
 | cm_rejection | at most 10 mV | 0.28 mV | sf_hot | met |
 | rnm | at least 150 mV | 210 mV | fs_hot | met |
-| wake_time | at most 20 ns | 17.4 ns (fs_hot unmeasured in CI, see signoff/pending) | sf_hot | open at fs_hot |
-| wake_retention | at least 512 bits | 512 bits at four corners | all but fs_hot | open at fs_hot |
-| pd_current | at most 1.0 uA | 2.05 uA | ff_hot | missed, open |
-| active_current | at most 1.5 mA | 0.486 mA | tt | met |
+| wake_time | at most 20 ns | 17.3 ns | sf_hot | met |
+| wake_retention | at least 512 bits | 512 bits at every corner | all | met |
+| pd_current | at most 1.0 uA | 2.02 uA | ff_hot | missed, open |
+| active_current | at most 1.5 mA | 0.481 mA | tt | met |
 | rail_stability | at least 50 degrees | 59.3 degrees | ss_cold | met |
 | model_agreement, model_pfail | | model not built | | open |
 | logic_checks, logic_failures, logic_reset | | sequencer bench not built | | open |
@@ -62,9 +62,10 @@ The project adds rows of its own for findings of the design review:
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
 | q_glitches (a word read twice more) | at most 0 | 0 | all | met |
-| unaddressed_wordline | at most 300 mV | 5.2 mV | ff_hot | met |
+| unaddressed_wordline | at most 300 mV | 5.0 mV | ff_hot | met |
+| unwritten_cells (cell changes with no wordline pulse) | at most 0 | 0 | all | met |
 | extra_reads (read at once after an all-column write) | at least 48 bits | 48 bits | all | met |
-| rail_recovery (VPRE step after an all-column write) | at most 10 mV | 9.7 mV | ss_cold | met |
+| rail_recovery (VPRE step after an all-column write) | at most 10 mV | 7.0 mV | ss_cold | met |
 | cell_read_current (mean less 3 sigma) | at least 12 uA | 21.4 uA | ss_cold | met |
 | cell_write_margin (mean less 3 sigma) | at least 50 mV | 172 mV | ss_cold | met |
 | cell_rnm_mismatch (mean less 3 sigma) | at least 100 mV | 176 mV | fs_hot | met |
@@ -108,7 +109,7 @@ To install what the checks use and pass every test:
 
 | Bench | Deck | Figures |
 |---|---|---|
-| pattern | benches/pattern.sp, whole macro | bits_ok, access_ns, split_mv, split_strobe_mv, q_glitches, extra_bits_ok, vpre_step_mv, wl_off_mv |
+| pattern | benches/pattern.sp, whole macro | bits_ok, access_ns, split_mv, split_strobe_mv, q_glitches, extra_bits_ok, vpre_step_mv, wl_off_mv, unwritten_changes |
 | active | benches/active.sp, whole macro | idd_ma |
 | wake | benches/wake.sp, whole macro | wake_ns, bits_kept, pd_ua, current of each domain, VDDP at release, VBN, R and VPRE - R at the first SAE |
 | offset | benches/offset.sp, column | offset_mv |
@@ -125,18 +126,23 @@ The wordline, bitline and control wires are estimated as plain capacitors on the
 
 ## Simulation time
 
-Each whole-macro run is one ngspice thread of about 3,500 PSP transistors, and evaluating them takes over 90 % of its time. These are wall times on the 8-core design machine, with other runs sharing it:
+Each whole-macro run is one ngspice thread of about 3,300 PSP transistors, and evaluating them takes over 90 % of its time. These are wall times on the 8-core design machine, with other runs sharing it:
 
 | Run | Settings | Time |
 |---|---|---|
 | first pattern run at tt | gear, 2 ns step cap | 21.0 min |
 | first pattern run at ss_cold | gear, 2 ns step cap | stopped at 62 ns ('timestep too small') |
 | first complete pattern run at ss_cold | trapezoidal rule, 0.2 ns step cap | 16.5 min |
-| wake run at ss_cold and ff_hot | trapezoidal rule, 0.2 ns step cap | 32 and 31 min |
+| wake run at ss_cold and ff_hot, writing its data first | trapezoidal rule, 0.2 ns step cap | 32 and 31 min |
 | whole CI (`bash .ci/run`), commit 4573aed | 8 cores | 46 min |
 | whole CI, commit 50fc861, with the wake run at fs_hot repeated with gear | 8 cores | 81 min |
+| pattern run at tt, one Q-load flip-flop, cells set by .ic | gear, 0.2 ns step cap | 16.9 min |
+| wake run at each corner, starting in power-down with its data preset | gear, 0.2 ns step cap, rshunt = 1e13 | 20.5 to 21.7 min |
+| whole CI on a clean clone, commit 9771f3d, with three other runs sharing the cores for its first 35 minutes | 8 cores, 207 CPU-minutes | 45 min |
 
-A whole-macro run must stay under 12 minutes on one core, and none does yet. That budget stays open in signoff/pending, with the attempts made on the solver settings.
+In that CI run the pattern runs took 21.4 to 25.3 minutes, the wake runs 22.9 to 28.2 minutes and the active run 6.1 minutes, eleven runs of 250 minutes in all, slowed by the three other runs. The 16.9 and 20.5 to 21.7 minute runs above had no more than eight runs on the eight cores.
+
+A whole-macro run must stay under 12 minutes on one core, and none does yet, and the whole CI took 207 CPU-minutes against a budget of 200. Both stay open in signoff/pending, with the attempts made on the solver settings.
 
 ## Open items
 
