@@ -100,5 +100,5 @@ Findings DR-1 to DR-12 come from the review of the plan, made from the requireme
    * - DR-21
      - The trapezoidal rule flipped held cells in one 0.2 ns step, the operating point failed at ss_cold and left every cell metastable elsewhere, and gear stopped runs with 'timestep too small' at node clk.
      - high
-     - Gear under a 0.2 ns cap with rshunt = 1e13 and every cell and the Q-load flip-flop set by .ic. The stop at node clk is a NaN in a Newton iterate that every step cut meets again, named at the first node of the matrix (design notes).
+     - Gear under a 0.2 ns cap with rshunt = 1e13 and every cell and the Q-load flip-flop set by .ic. The stop at node clk is a Newton failure of the whole solution, most likely a NaN, that every step cut meets again, named at the first node of the matrix (design notes).
      - The pattern bench's unwritten_changes at every corner (project row unwritten_cells, at most 0), and every whole-macro run reaching its end in the CI run. Covered now. The consistency run under a second setting is recorded in the design notes.

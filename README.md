@@ -120,7 +120,7 @@ To install what the checks use and pass every test:
 
 The whole-macro benches drive every input pin through 1 kOhm with 100 ps edges, changing 0.2 ns after each rising edge as a host's flip-flops would. Q0 is loaded by a kit flip-flop on a supply of its own, the other Q pins by that flip-flop's D-pin capacitance (1.42 fF in the kit's typical Liberty), every pin by 20 fF of wire, and IREF comes from a current source with 10 MOhm of output resistance on its own supply, so the macro's supply current excludes the bench reference. Access time, bitline split, pattern correctness, wake time and the read noise margin are measured by the Python in measure/ from the waveforms that the decks write. Its tests in tests/ run on known waveforms in tests/cases/, written by tests/cases/make_cases.py.
 
-The whole-macro decks integrate with gear under a 0.2 ns step cap, with reltol = 1e-3, KLU and 0.1 pS from every node to ground (rshunt = 1e13, at most 2 nA of supply current in all). Longer steps, and the trapezoidal rule, let the simulator flip cells that nothing drives. The cells and the Q-load flip-flop get their state by .ic from benches/stim/, so that the operating point, taken in power-down, leaves no storage node metastable. The pattern bench saves every cell's Q node and fails a run in which a cell changes state without a wordline pulse on its word. A run can still stop with 'timestep too small' when a Newton iterate turns NaN, which any change of a deck can cause or cure (the design notes give the analysis), and signoff then fails its rows. The wake bench starts in power-down from its operating point with its words preset on the cells, so each of its two power-downs lasts 1 us and no write precedes them.
+The whole-macro decks integrate with gear under a 0.2 ns step cap, with reltol = 1e-3, KLU and 0.1 pS from every node to ground (rshunt = 1e13, at most 2 nA of supply current in all). Longer steps, and the trapezoidal rule, let the simulator flip cells that nothing drives. The cells and the Q-load flip-flop get their state by .ic from benches/stim/, so that the operating point, taken in power-down, leaves no storage node metastable. The pattern bench saves every cell's Q node and fails a run in which a cell changes state without a wordline pulse on its word. A run can still stop with 'timestep too small' when Newton fails on the whole solution at every step size, most likely on a NaN from a device evaluation, which any change of a deck can cause or cure (the design notes give the analysis), and signoff then fails its rows. The wake bench starts in power-down from its operating point with its words preset on the cells, so each of its two power-downs lasts 1 us and no write precedes them.
 
 The wordline, bitline and control wires are estimated as plain capacitors on the ports of each block at the level above it (scripts/make_top.py lists the values). Designed capacitors and resistors are the kit's cap_cmim and rppd.
 

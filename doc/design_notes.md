@@ -47,7 +47,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **Gear integration stopped whole-macro runs with 'timestep too small'.** With gear and reltol = 1e-3, the pattern run stopped at ss_cold and fs_hot and the wake run at ss_cold and ff_hot, always reporting node clk, at times from 10 ns to 293 ns. Sparse instead of KLU, reltol = 5e-4, itl4 = 100, gmin = 1e-11, a looser abstol or vntol, rshunt = 1e12, first-order gear, 20 fF on CLK, a static clock on the Q-load flip-flops and a 0.1 ns or 0.2 ns step cap each moved the stop or left it in place. The trapezoidal rule with the 0.2 ns cap ran the pattern bench to the end at ss_cold and fs_hot, and the wake bench at ss_cold and ff_hot, with the pattern figures within 0.1 ns and 0.5 mV of the gear run at fs_hot. The pattern, wake and active decks use it, and the smaller benches keep gear.
 - **The trapezoidal rule stopped the wake run at fs_hot.** In the first whole CI run the wake bench stopped at 2.497 us at fs_hot with 'timestep too small', where gear had run the same corner to the end (512 bits kept, wake in 17.3 ns). Neither method runs every corner, so the whole-macro decks start with the trapezoidal rule and repeat a run that stops short once with gear, saying so in the run's log.
 - **The gear repeat did not satisfy signoff.** In the second whole CI run the wake run at fs_hot stopped at 2.497 us under the trapezoidal rule, and the gear repeat ran to the end (17.3 ns wake, 512 bits kept, measured by the post script on its waveforms), but signoff reads the first run's stop in the log and takes the run as failed. The repeat is gone, and every whole-macro deck now runs at the one setting below.
-- **The stops at node clk were a NaN in the whole solution, not a fault at clk.** A gear run of the pattern bench at tt, with the cells set by .ic, stopped at 69.373 ns. The same deck with only its stop time cut to 75 ns passed that point, so any change of the step sequence moves the stop. With itl4 = 100 it stopped at the same time point, and with `set ngdebug` ngspice reported the Newton iterates there as NaN. With the clock source and the macro instance moved to the end of the netlist, the run stopped at the same time point and named node ce instead. ngspice names the first node in the matrix that fails its convergence test, and the stimulus, included first, made that node clk. Every step cut, from 0.2 ns down to 2.5e-22 s, restarts Newton from the same accepted point and meets the same NaN. The device that returns it was not found. Each of the 3,303 PSP devices of a failed wake run at tt, run alone at the terminal voltages of its last accepted point, gave finite currents in an operating point and in a short transient. The kit's PSP source loads the induced-gate-noise branch (internal node NOI, with a conductance of 1/mig that the model clips at 1e-40 and can divide by a vanishing g_ideal) into the drain current in every analysis, which makes it the likeliest source, but that was not shown. With no device to mend, the fix is one setting whose runs all reach the end at every corner, shown by the CI run. Any change of a deck or a device can bring a stop back, and a stopped run fails its rows, so it cannot pass unseen.
+- **The stops at node clk were a failure of the whole solution, not a fault at clk.** A gear run of the pattern bench at tt, with the cells set by .ic, stopped at 69.373 ns. The same deck with only its stop time cut to 75 ns passed that point, so any change of the step sequence moves the stop. With itl4 = 100 it stopped at the same time point. With the clock source and the macro instance moved to the end of the netlist, the run stopped at the same time point and named node ce instead. ngspice names the first node in the matrix that fails its convergence test, and the stimulus, included first, made that node clk. A pin node like ce, driven through 1 kOhm and loaded by gates alone, fails that test only when the whole solution is bad, and every step cut, from 0.2 ns down to 2.5e-22 s, restarts Newton from the same accepted point and fails again. The likeliest cause is a NaN from a device evaluation. With `set ngdebug`, a failed wake run at tt reported NaN iterates at the first node ten times, but all in the first iterations of its operating point, before the warning limit silenced the rest, so the NaN at the stop itself was not seen. No device was found to return a NaN. Each of the 3,303 PSP devices of a failed wake run at tt, run alone at the terminal voltages of its last accepted point, gave finite currents in an operating point and in a short transient. The kit's PSP source loads the induced-gate-noise branch (internal node NOI, with a conductance of 1/mig that the model clips at 1e-40 and can divide by a vanishing g_ideal) into the drain current in every analysis, which makes it the likeliest source, but that was not shown. With no device to mend, the fix is one setting whose runs all reach the end at every corner, shown by the CI run. Any change of a deck or a device can bring a stop back, and a stopped run fails its rows, so it cannot pass unseen.
 - **The operating point failed at ss_cold with one Q-load flip-flop.** With fifteen of the sixteen Q-load flip-flops replaced by their input capacitance, the power-down operating point at ss_cold was singular at keeper stack nodes and at the PSP noise nodes of off devices (VDDP collapsed, -40 C), and gmin stepping, true gmin stepping and source stepping all failed. rshunt = 1e13 puts 0.1 pS on every node, at most 2 nA in all for about 13,400 nodes at 1.32 V, which the power-down current includes. The operating point then converges at every corner.
 - **Storage nodes were metastable after the operating point (DR-21).** At tt the operating point left every cell at 0.506 V on both nodes until the first clock edge. The benches start in power-down, so the registers and latches behind the header sit at VSS. The cells and the Q-load flip-flop's slave now get their state by .ic from benches/stim/state.inc (every cell 0) and benches/stim/wake_state.inc (the wake bench's words), both written by scripts/make_stimulus.py, and the operating point holds them at those levels at every corner.
 - **A cell flipped by the simulator could pass unseen (DR-21).** A flipped cell that is written again before it is read leaves no trace in the read data. The pattern bench now saves every cell's Q node, and its post script counts each change of state that has no pulse on that word's wordline in the 2 ns before (unwritten_changes, held to at most 0 by the project row unwritten_cells).
