@@ -29,19 +29,23 @@ def cell_node(bit, word):
     return f"{MACRO}.xcol{bit}.xcell{word}.q"
 
 
-def unwritten_changes(t, cells, wordlines, vdd, window_s=2 * NS):
-    """Cell state changes with no wordline pulse on that word just before (DR-21).
+def unwritten_changes(t, cells, wordlines, writes, vdd, window_s=2 * NS):
+    """Cell state changes that no write to the cell's word explains (DR-21).
 
-    A cell may change state only while its wordline is up, so a change is
-    counted unless the word's wordline rose above VDD/2 within window_s
-    before it.
+    A cell may change state only in a write cycle to its word, while that
+    word's wordline is up. writes maps a word to its write cycles as
+    (start, stop) times. A change is counted unless it falls in one of
+    them and the word's wordline rose above VDD/2 within window_s before
+    it, so a cell that flips during a read or between accesses counts.
     """
     count = 0
     for (bit, word), q in cells.items():
         state = q > vdd / 2
         for index in np.nonzero(state[1:] != state[:-1])[0] + 1:
-            recent = (t >= t[index] - window_s) & (t <= t[index])
-            if wordlines[word][recent].max() < vdd / 2:
+            at = t[index]
+            in_write = any(start <= at < stop for start, stop in writes.get(word, ()))
+            recent = (t >= at - window_s) & (t <= at)
+            if not in_write or wordlines[word][recent].max() < vdd / 2:
                 count += 1
     return count
 
@@ -154,22 +158,28 @@ def measure_pattern(waves, accesses):
     return figures
 
 
-def measure_cells(waves, cell_waves):
+def measure_cells(waves, cell_waves, accesses):
     """Count the unwritten cell changes, on the same time points as the main record."""
     t = waves["time"]
     if len(cell_waves["time"]) != len(t) or not np.allclose(cell_waves["time"], t, rtol=0, atol=1e-15):
         raise MeasureError("the cell record and the main record have different time points")
     vdd = float(waves["vdd"][0])
+    edges = clock_edges(t, waves["clk"], vdd)
+    writes = {}
+    for cycle, step in enumerate(accesses):
+        if step.op == "write":
+            start_s = edge_near(edges, sequence.edge_ns(cycle) * NS)
+            writes.setdefault(step.address, []).append((start_s, start_s + sequence.PERIOD_NS * NS))
     cells = {(bit, word): cell_waves[cell_node(bit, word)] for bit in range(sequence.BITS) for word in range(sequence.WORDS)}
     wordlines = [waves[f"{MACRO}.wl{word}"] for word in range(sequence.WORDS)]
-    return unwritten_changes(t, cells, wordlines, vdd)
+    return unwritten_changes(t, cells, wordlines, writes, vdd)
 
 
 def measure(folder):
     waves = read_wrdata(os.path.join(folder, "pattern.txt"), columns())
     figures = measure_pattern(waves, sequence.pattern_accesses())
     cell_waves = read_wrdata(os.path.join(folder, "cells.txt"), cell_columns())
-    figures["unwritten_changes"] = measure_cells(waves, cell_waves)
+    figures["unwritten_changes"] = measure_cells(waves, cell_waves, sequence.pattern_accesses())
     return figures
 
 

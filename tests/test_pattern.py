@@ -10,13 +10,17 @@ from measure.waves import MeasureError, read_wrdata
 CASES = os.path.join(os.path.dirname(__file__), "cases", "pattern")
 
 
-def run(name):
+def cases():
     import importlib.util
     spec = importlib.util.spec_from_file_location("make_cases", os.path.join(os.path.dirname(__file__), "cases", "make_cases.py"))
-    cases = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(cases)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run(name):
     waves = read_wrdata(os.path.join(CASES, name), pattern.columns())
-    return pattern.measure_pattern(waves, cases.PATTERN_ACCESSES)
+    return pattern.measure_pattern(waves, cases().PATTERN_ACCESSES)
 
 
 def test_slow_fall_sets_access():
@@ -70,7 +74,7 @@ def test_bad_input_fails(name):
 def run_cells(name):
     waves = read_wrdata(os.path.join(CASES, "cells_main.txt"), pattern.columns())
     cell_waves = read_wrdata(os.path.join(CASES, name), pattern.cell_columns())
-    return pattern.measure_cells(waves, cell_waves)
+    return pattern.measure_cells(waves, cell_waves, cases().PATTERN_ACCESSES)
 
 
 def test_written_cells_are_not_counted():
@@ -78,7 +82,7 @@ def test_written_cells_are_not_counted():
 
 
 def test_unwritten_changes_are_counted():
-    assert run_cells("cells_unwritten.txt") == 2
+    assert run_cells("cells_unwritten.txt") == 3
 
 
 def test_cell_record_on_other_time_points_fails():

@@ -267,11 +267,12 @@ def main():
     write_table(os.path.join(folder, "sae_dead.txt"), signals, stop)
 
     # cell records beside one main record, on its time points: written
-    # changes only, then two unwritten ones (an unaddressed word in a
-    # read, and the read word 5 ns after its edge)
+    # changes only, then three unwritten ones (an unaddressed word in a
+    # read, the read word 5 ns after its edge, and the read word under its
+    # own wordline pulse)
     signals, stop = pattern_signals(2.1, 2.7, 95)
     written = cell_signals()
-    unwritten = cell_signals(unwritten=((2, 9, 6, 3.0), (5, 3, 7, 5.0)))
+    unwritten = cell_signals(unwritten=((2, 9, 6, 3.0), (5, 3, 7, 5.0), (8, 3, 6, 1.0)))
     grid = {t for table in (written, unwritten) for signal in table.values() for t in signal.times if t <= stop}
     write_table(os.path.join(folder, "cells_main.txt"), signals, stop, extra_times=grid)
     main_times = {t for signal in signals.values() for t in signal.times if t <= stop} | {stop}
