@@ -33,7 +33,7 @@ Every analog block is hand-written SPICE on sg13_lv devices and is simulated fro
 
 ## Results
 
-Every figure below comes from simulating the schematic (no layout is drawn yet), in the `signoff run signoff/flowsense.toml` of `bash .ci/run` on a clean clone of commit 9771f3d on 2026-12-25. Each row gives the worst corner of the five; a row with samples uses 30 fixed-seed mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off. This run ended in `SIGNOFF OPEN`: every whole-macro run reached its end at every corner, and every row that failed is listed in signoff/pending.
+Every figure below comes from simulating the schematic (no layout is drawn yet), in the `signoff run signoff/flowsense.toml` of `bash .ci/run` on a clean clone of commit ae0620c on 2026-12-26, which gave the same figures as the run of commit 9771f3d. Each row gives the worst corner of the five; a row with samples uses 30 fixed-seed mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off. This run ended in `SIGNOFF OPEN`: every whole-macro run reached its end at every corner, and every row that failed is listed in signoff/pending.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
@@ -63,7 +63,7 @@ The project adds rows of its own for findings of the design review:
 |---|---|---|---|---|
 | q_glitches (a word read twice more) | at most 0 | 0 | all | met |
 | unaddressed_wordline | at most 300 mV | 5.0 mV | ff_hot | met |
-| unwritten_cells (cell changes with no wordline pulse) | at most 0 | 0 | all | met |
+| unwritten_cells (cell changes outside a write to their word) | at most 0 | 0 | all | met |
 | extra_reads (read at once after an all-column write) | at least 48 bits | 48 bits | all | met |
 | rail_recovery (VPRE step after an all-column write) | at most 10 mV | 7.0 mV | ss_cold | met |
 | cell_read_current (mean less 3 sigma) | at least 12 uA | 21.4 uA | ss_cold | met |
@@ -120,7 +120,7 @@ To install what the checks use and pass every test:
 
 The whole-macro benches drive every input pin through 1 kOhm with 100 ps edges, changing 0.2 ns after each rising edge as a host's flip-flops would. Q0 is loaded by a kit flip-flop on a supply of its own, the other Q pins by that flip-flop's D-pin capacitance (1.42 fF in the kit's typical Liberty), every pin by 20 fF of wire, and IREF comes from a current source with 10 MOhm of output resistance on its own supply, so the macro's supply current excludes the bench reference. Access time, bitline split, pattern correctness, wake time and the read noise margin are measured by the Python in measure/ from the waveforms that the decks write. Its tests in tests/ run on known waveforms in tests/cases/, written by tests/cases/make_cases.py.
 
-The whole-macro decks integrate with gear under a 0.2 ns step cap, with reltol = 1e-3, KLU and 0.1 pS from every node to ground (rshunt = 1e13, at most 2 nA of supply current in all). Longer steps, and the trapezoidal rule, let the simulator flip cells that nothing drives. The cells and the Q-load flip-flop get their state by .ic from benches/stim/, so that the operating point, taken in power-down, leaves no storage node metastable. The pattern bench saves every cell's Q node and fails a run in which a cell changes state without a wordline pulse on its word. A run can still stop with 'timestep too small' when Newton fails on the whole solution at every step size, most likely on a NaN from a device evaluation, which any change of a deck can cause or cure (the design notes give the analysis), and signoff then fails its rows. The wake bench starts in power-down from its operating point with its words preset on the cells, so each of its two power-downs lasts 1 us and no write precedes them.
+The three whole-macro decks share benches/macro_harness.inc, which holds the supplies, the reference, the macro, the Q loads and the solver options. They integrate with gear under a 0.2 ns step cap, with reltol = 1e-3, KLU and 0.1 pS from every node to ground (rshunt = 1e13, at most 2 nA of supply current in all). Longer steps, and the trapezoidal rule, let the simulator flip cells that nothing drives. The cells and the Q-load flip-flop get their state by .ic from benches/stim/, so that the operating point, taken in power-down, leaves no storage node metastable. The pattern bench saves every cell's Q node and fails a run in which a cell changes state outside a write to its word. A run can still stop with 'timestep too small' when Newton fails on the whole solution at every step size, most likely on a NaN from a device evaluation, which any change of a deck can cause or cure (the design notes give the analysis), and signoff then fails its rows. The wake bench starts in power-down from its operating point with its words preset on the cells, so each of its two power-downs lasts 1 us and no write precedes them.
 
 The wordline, bitline and control wires are estimated as plain capacitors on the ports of each block at the level above it (scripts/make_top.py lists the values). Designed capacitors and resistors are the kit's cap_cmim and rppd.
 
@@ -139,10 +139,11 @@ Each whole-macro run is one ngspice thread of about 3,300 PSP transistors, and e
 | pattern run at tt, one Q-load flip-flop, cells set by .ic | gear, 0.2 ns step cap | 16.9 min |
 | wake run at each corner, starting in power-down with its data preset | gear, 0.2 ns step cap, rshunt = 1e13 | 20.5 to 21.7 min |
 | whole CI on a clean clone, commit 9771f3d, with three other runs sharing the cores for its first 35 minutes | 8 cores, 207 CPU-minutes | 45 min |
+| whole CI on a clean clone, commit ae0620c, alone on the machine | 8 cores, 210 CPU-minutes | 38.5 min |
 
-In that CI run the pattern runs took 21.4 to 25.3 minutes, the wake runs 22.9 to 28.2 minutes and the active run 6.1 minutes, eleven runs of 250 minutes in all, slowed by the three other runs. The 16.9 and 20.5 to 21.7 minute runs above had no more than eight runs on the eight cores.
+In the CI run of commit ae0620c the pattern runs took 16.5 to 20.2 minutes, the wake runs 21.3 to 23.4 minutes and the active run 6.0 minutes, eleven runs of 208 minutes in all.
 
-A whole-macro run must stay under 12 minutes on one core, and none does yet, and the whole CI took 207 CPU-minutes against a budget of 200. Both stay open in signoff/pending, with the attempts made on the solver settings.
+The architecture's compute budget is not met yet. A whole-macro run must stay under 12 minutes on one core (the per-run lines are 14 minutes for pattern and 11 for wake), the whole CI under 200 CPU-minutes and under 35 minutes on 8 cores, and the last run took 210 CPU-minutes and 38.5 minutes. The rows compute_budget and dr12_run_budget in signoff/pending keep both open, and the design notes hold the attempts made on the solver settings.
 
 ## Open items
 

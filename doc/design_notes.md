@@ -50,5 +50,5 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The stops at node clk were a failure of the whole solution, not a fault at clk.** A gear run of the pattern bench at tt, with the cells set by .ic, stopped at 69.373 ns. The same deck with only its stop time cut to 75 ns passed that point, so any change of the step sequence moves the stop. With itl4 = 100 it stopped at the same time point. With the clock source and the macro instance moved to the end of the netlist, the run stopped at the same time point and named node ce instead. ngspice names the first node in the matrix that fails its convergence test, and the stimulus, included first, made that node clk. A pin node like ce, driven through 1 kOhm and loaded by gates alone, fails that test only when the whole solution is bad, and every step cut, from 0.2 ns down to 2.5e-22 s, restarts Newton from the same accepted point and fails again. The likeliest cause is a NaN from a device evaluation. With `set ngdebug`, a failed wake run at tt reported NaN iterates at the first node ten times, but all in the first iterations of its operating point, before the warning limit silenced the rest, so the NaN at the stop itself was not seen. No device was found to return a NaN. Each of the 3,303 PSP devices of a failed wake run at tt, run alone at the terminal voltages of its last accepted point, gave finite currents in an operating point and in a short transient. The kit's PSP source loads the induced-gate-noise branch (internal node NOI, with a conductance of 1/mig that the model clips at 1e-40 and can divide by a vanishing g_ideal) into the drain current in every analysis, which makes it the likeliest source, but that was not shown. With no device to mend, the fix is one setting whose runs all reach the end at every corner, shown by the CI run. Any change of a deck or a device can bring a stop back, and a stopped run fails its rows, so it cannot pass unseen.
 - **The operating point failed at ss_cold with one Q-load flip-flop.** With fifteen of the sixteen Q-load flip-flops replaced by their input capacitance, the power-down operating point at ss_cold was singular at keeper stack nodes and at the PSP noise nodes of off devices (VDDP collapsed, -40 C), and gmin stepping, true gmin stepping and source stepping all failed. rshunt = 1e13 puts 0.1 pS on every node, at most 2 nA in all for about 13,400 nodes at 1.32 V, which the power-down current includes. The operating point then converges at every corner.
 - **Storage nodes were metastable after the operating point (DR-21).** At tt the operating point left every cell at 0.506 V on both nodes until the first clock edge. The benches start in power-down, so the registers and latches behind the header sit at VSS. The cells and the Q-load flip-flop's slave now get their state by .ic from benches/stim/state.inc (every cell 0) and benches/stim/wake_state.inc (the wake bench's words), both written by scripts/make_stimulus.py, and the operating point holds them at those levels at every corner.
-- **A cell flipped by the simulator could pass unseen (DR-21).** A flipped cell that is written again before it is read leaves no trace in the read data. The pattern bench now saves every cell's Q node, and its post script counts each change of state that has no pulse on that word's wordline in the 2 ns before (unwritten_changes, held to at most 0 by the project row unwritten_cells).
+- **A cell flipped by the simulator could pass unseen (DR-21).** A flipped cell that is written again before it is read leaves no trace in the read data. The pattern bench now saves every cell's Q node, and its post script counts each change of state that falls outside a write cycle to that word, or that has no pulse on the word's wordline in the 2 ns before (unwritten_changes, held to at most 0 by the project row unwritten_cells). A cell that flips during a read therefore counts too.
 - **Consistency run of the integration setting (DR-21), outside CI.** The pattern bench ran at tt and ss_cold under a second setting, gear with reltol = 5e-4 instead of 1e-3, from copies of the decks that `signoff sim` writes, with the figures taken by measure/pattern.py. Both settings read 512 bits and 48 extra bits with no Q glitch, and every one of the 392 cell changes came under its own wordline pulse (unwritten_changes 0). Access time was 2.027 against 2.034 ns at tt and 2.811 against 2.826 ns at ss_cold, the split at SAE 651 against 647 mV and 442 against 441 mV, and the VPRE step after the all-column write 0.63 against 0.61 mV and 6.1 against 7.0 mV. Gear with Sparse 1.3 instead of KLU gave the KLU figures at tt to six digits, and its operating point failed at ss_cold. The trapezoidal rule with Sparse 1.3 stopped at 199.8 ns at tt, and its operating point failed at ss_cold.
