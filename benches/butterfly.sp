@@ -13,13 +13,13 @@ vblb blb 0 {vrail}
 * Break the loop into two half-cells, each read onto its own bitline
 vq q 0 0
 vqb qb 0 0
-xhalf_a q qb_out blb wl vdd 0 bitcell_half
-xhalf_b qb q_out bl wl vdd 0 bitcell_half
+xhalf_a q qb_out blb wl vdd 0 0 bitcell_half
+xhalf_b qb q_out bl wl vdd 0 0 bitcell_half
 
 * Place one whole cell on the same lines. It measures nothing, but the
 * flow pulls in the half-cell's file only for a bench that instantiates
 * the bitcell itself.
-xcell bl blb wl vdd 0 bitcell
+xcell bl blb wl vdd 0 0 bitcell
 
 .control
 save v(qb_out) v(q_out) v(vdd)

@@ -15,20 +15,20 @@ vblb blb 0 {vrail}
 * Break the loop into two half-cells, each read onto its own bitline
 vq q 0 0
 vqb qb 0 0
-xhalf_a q qb_out blb wl vdd 0 bitcell_half
-xhalf_b qb q_out bl wl vdd 0 bitcell_half
+xhalf_a q qb_out blb wl vdd 0 0 bitcell_half
+xhalf_b qb q_out bl wl vdd 0 0 bitcell_half
 
 * Read a stored 0 onto a bitline held at the rail
 vwl_read wl_read 0 {vwl_read}
 vbl_read bl_read 0 {vrail}
 vblb_read blb_read 0 {vrail}
-xread bl_read blb_read wl_read vdd 0 bitcell
+xread bl_read blb_read wl_read vdd 0 0 bitcell
 
 * Write a 0 into a cell that holds a 1, raising its wordline slowly
 vwl_write wl_write 0 0
 vbl_write bl_write 0 0
 vblb_write blb_write 0 {vrail}
-xwrite bl_write blb_write wl_write vdd 0 bitcell
+xwrite bl_write blb_write wl_write vdd 0 0 bitcell
 
 .nodeset v(xread.q)=0 v(xread.qb)={vdd} v(xwrite.q)={vdd} v(xwrite.qb)=0
 

@@ -31,7 +31,7 @@ Rblb blbx blb 1k
 Vwl wl 0 0
 Vwr wr 0 0
 Vsae sae 0 {vdd}
-Xcol bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pre_b pdx_b vpre wr wr wr sae vbn so vddp vdd vss column
+Xcol bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pre_b pdx_b vpre wr wr wr sae vbn so vddp vdd vss vss column
 
 * load SO with a gate like the data-out register's
 Xload soq so vddp vss sg13g2_inv_1

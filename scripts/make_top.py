@@ -45,7 +45,7 @@ def main():
         "+ PD WAKE0 WAKE1 READY IREF VDD VSS",
         "",
         "* power-down control and wake sequencer",
-        "Xpdc PD CLK READY VDDP PDX PDX_B HOLD SEQ_CLK SEQ_RST_B VDD VSS pd_control",
+        "Xpdc PD CLK READY VDDP PDX PDX_B HOLD SEQ_CLK SEQ_RST_B VSSA VDD VSS pd_control",
         "Xseq SEQ_CLK SEQ_RST_B WAKE0 WAKE1 READY VDD VSS wake_sequencer",
         f"Xdecap VDDP VSS cap_cmim {VDDP_DECAP}",
         "",
@@ -59,7 +59,7 @@ def main():
     wordlines = " ".join(f"WL{word}" for word in range(WORDS))
     for bit in range(BITS):
         select = "WSEL0" if bit < 8 else "WSEL1"
-        lines.append(f"Xcol{bit} BL{bit} BLB{bit} {wordlines} PRE_B PDX_B VPRE DW{bit} DWB{bit} {select} SAE VBN SO{bit} VDDP VDD VSS column")
+        lines.append(f"Xcol{bit} BL{bit} BLB{bit} {wordlines} PRE_B PDX_B VPRE DW{bit} DWB{bit} {select} SAE VBN SO{bit} VDDP VDD VSSA VSS column")
         lines.append(f"Xio{bit} D{bit} DCLK SO{bit} STROBE HOLD Q{bit} DW{bit} DWB{bit} VDDP VDD VSS io")
 
     lines += ["", "* estimated wire loads"]

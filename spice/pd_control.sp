@@ -1,6 +1,6 @@
 * Power-down control
 
-.subckt pd_control PD CLK READY VDDP PDX PDX_B HOLD SEQ_CLK SEQ_RST_B VDD VSS
+.subckt pd_control PD CLK READY VDDP PDX PDX_B HOLD SEQ_CLK SEQ_RST_B VSSA VDD VSS
 
 * Invert PD for the header, clamp and isolation. A PMOS that is off in
 * power-down and not in a stack has L = 0.2 um, which cuts its leakage at
@@ -104,4 +104,18 @@ XGATE SEQ_CLK clk_gated seq_enable VDD VSS sg13g2_lgcp_1
 * the reset pins of four flip-flops
 XPS1 SEQ_RST_B PD VDD VDD sg13_lv_pmos w=0.6u l=0.2u
 XNS1 SEQ_RST_B PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* Hold the array source line VSSA at VSS in operation, and let it rise in
+* power-down, where the cells then leak through a negative access gate
+* voltage and a raised pull-down source. The footer carries a whole row's
+* read current, under 0.6 mA, with about 10 mV of drop at ss_cold. Its
+* gate follows not PD through two stages of its own, so it is on before
+* the header and long before the first wordline after release.
+XPF0 foot_b pd_b VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+XNF0 foot_b pd_b VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+XPF1 foot_gate foot_b VDD VDD sg13_lv_pmos w=2u l=0.2u
+XNF1 foot_gate foot_b VSS VSS sg13_lv_nmos w=1u l=0.13u
+XFOOT VSSA foot_gate VSS VSS sg13_lv_nmos w=48u l=0.13u ng=16
+* Clamp VSSA in power-down with a diode-connected NMOS, which sinks the
+* array's leakage at a level of a few hundred millivolts
+XVCL VSSA VSSA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends pd_control
