@@ -6,6 +6,7 @@ Vload vload 0 {vdd}
 Vref vref 0 {vdd}
 Iref vref iref 10u
 Rref vref iref 10Meg
+Ciref iref 0 200f
 
 * wake count tied to zero
 Rwake0 wake0 0 1k

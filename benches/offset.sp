@@ -8,9 +8,11 @@ Vddp vddp 0 {vdd}
 Vss vss 0 0
 
 * draw the reference from a supply of its own, 20 Mohm output resistance
+* and 200 fF of net
 Virs irs 0 {vdd}
 Iref irs iref 10u
 Rirs irs iref 20meg
+Ciref iref vss 200f
 
 * wake the bias, precharge off so that the bench holds the bitlines
 Vpdx pdx 0 0

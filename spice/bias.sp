@@ -3,9 +3,14 @@
 .subckt bias IREF PDX PDX_B PRE_B VBN VPRE VDDP VDD VSS
 * PRE_B is not used. The output stage is class AB and needs no switching.
 
-* pass the reference, clamp it in power-down
+* pass the reference to VBN in operation
 XMSW IREF PDX VBN VDD sg13_lv_pmos w=2u l=0.13u $ 10 uA with the pin about 0.1 V above VBN
-XMCI IREF PDX VSS VSS sg13_lv_nmos w=1u l=0.13u $ takes the bench current to VSS
+
+* Steer the reference into a copy of the VBN diode in power-down, so that
+* the pin and its net stay at the operating level and VBN starts at once
+* on release instead of after the net has been recharged.
+XMSD IREF PDX_B VDUMMY VDD sg13_lv_pmos w=2u l=0.13u $ matches XMSW
+XMDD VDUMMY VDUMMY VSS VSS sg13_lv_nmos w=1u l=0.13u $ copy of XMB
 XMCB VBN PDX VSS VSS sg13_lv_nmos w=1u l=0.13u $ holds VBN at VSS
 
 * make VBN
