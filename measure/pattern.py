@@ -6,7 +6,7 @@ import numpy as np
 
 from . import sequence
 from .reads import clock_edges, edge_near, glitches, judge_word
-from .waves import MeasureError, main, read_wrdata, value_at, crossings
+from .waves import MeasureError, crossings, main, read_wrdata, require_end, value_at
 
 NS = 1e-9
 MACRO = "xmacro"
@@ -18,6 +18,7 @@ def columns():
     names += [f"{MACRO}.bl{bit}" for bit in range(sequence.BITS)]
     names += [f"{MACRO}.blb{bit}" for bit in range(sequence.BITS)]
     names += [f"{MACRO}.wl{word}" for word in range(sequence.WORDS)]
+    names += [f"{MACRO}.xbias.r", f"{MACRO}.vddp"]
     return names
 
 
@@ -96,6 +97,7 @@ def signed_split(waves, at_s, expected):
 
 def measure_pattern(waves, accesses):
     t = waves["time"]
+    require_end(t, sequence.edge_ns(len(accesses)) * NS)
     vdd = float(waves["vdd"][0])
     edges = clock_edges(t, waves["clk"], vdd)
     q_waves = [waves[f"q{bit}"] for bit in range(sequence.BITS)]
@@ -105,6 +107,7 @@ def measure_pattern(waves, accesses):
     q_glitches = 0
     write_edge_s = None
     vpre_step = None
+    rail_error = None
     for cycle, step in enumerate(accesses):
         if step.op == "write" and step.tag == "all_columns":
             write_edge_s = edge_near(edges, sequence.edge_ns(cycle) * NS)
@@ -112,18 +115,27 @@ def measure_pattern(waves, accesses):
             continue
         edge_s = edge_near(edges, sequence.edge_ns(cycle) * NS)
         sample_s = edge_s + sequence.SAMPLE_NS * NS
-        bits = judge_word(t, q_waves, edge_s, sample_s, step.data, vdd)
+        capture_s = edge_near(edges, sequence.edge_ns(cycle + 1) * NS)
+        bits = judge_word(t, q_waves, edge_s, sample_s, step.data, vdd, capture_s)
         correct = sum(bit.correct for bit in bits)
         if step.tag in ("checker", "inverse"):
             figures["bits_ok"] += correct
         else:
             figures["extra_bits_ok"] += correct
+
+        # Time each bit to valid. A bit that is not valid from the sample
+        # through the capture edge is given the whole cycle, so that
+        # read_access fails with it.
         for number, bit in enumerate(bits):
-            if bit.settle_s is None:
+            if bit.correct and bit.settle_s is None:
                 continue
             polarity = (step.data >> number) & 1
-            delay = bit.settle_s - edge_s
+            delay = bit.settle_s - edge_s if bit.correct else sequence.PERIOD_NS * NS
             access[polarity] = delay if access[polarity] is None else max(access[polarity], delay)
+
+        # compare the rail with R at the read edge
+        error = abs(value_at(t, waves[f"{MACRO}.vpre"], edge_s) - value_at(t, waves[f"{MACRO}.xbias.r"], edge_s))
+        rail_error = error if rail_error is None else max(rail_error, error)
 
         # split at the sense enable and at the strobe
         end_s = edge_s + sequence.PERIOD_NS * NS
@@ -147,6 +159,8 @@ def measure_pattern(waves, accesses):
             raise MeasureError(f"no Q bit settled to {polarity} after a read edge")
     if vpre_step is None:
         raise MeasureError("the sequence has no all-column write and read")
+    if rail_error is None:
+        raise MeasureError("the sequence has no read")
     figures["access_ns"] = max(access.values()) / NS
     figures["access_rise_ns"] = access[1] / NS
     figures["access_fall_ns"] = access[0] / NS
@@ -154,6 +168,7 @@ def measure_pattern(waves, accesses):
     figures["split_strobe_mv"] = split_strobe * 1e3
     figures["q_glitches"] = q_glitches
     figures["vpre_step_mv"] = vpre_step * 1e3
+    figures["rail_error_mv"] = rail_error * 1e3
     figures["wl_off_mv"] = stray_wordline(waves, edges, accesses) * 1e3
     return figures
 

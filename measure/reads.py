@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .sequence import PERIOD_NS
 from .waves import MeasureError, crossings, value_at
 
 HIGH = 0.8                   # share of VDD that counts as a settled 1
@@ -18,10 +19,21 @@ class BitRead:
     settle_s: float          # last mid-rail crossing toward the right level, or None
 
 
-def judge_bit(t, q, edge_s, sample_s, expected, vdd):
-    """Judge one Q bit of a read whose clock edge is at edge_s."""
-    level = value_at(t, q, sample_s)
-    correct = level > HIGH * vdd if expected else level < LOW * vdd
+def levels_between(t, q, start_s, stop_s):
+    """Q from start_s through stop_s, ends interpolated."""
+    inside = (t > start_s) & (t < stop_s)
+    return np.concatenate(([value_at(t, q, start_s)], q[inside], [value_at(t, q, stop_s)]))
+
+
+def judge_bit(t, q, edge_s, sample_s, capture_s, expected, vdd):
+    """Judge one Q bit of a read whose clock edge is at edge_s.
+
+    Q must be settled at the sample and stay settled up to the capture
+    edge of the flip-flop that loads it, since the flip-flop takes
+    whatever Q holds at that edge.
+    """
+    levels = levels_between(t, q, sample_s, capture_s)
+    correct = bool(levels.min() > HIGH * vdd) if expected else bool(levels.max() < LOW * vdd)
     inside = crossings(t, q, vdd / 2)
     inside = inside[(inside > edge_s) & (inside < sample_s)]
     if len(inside) == 0:
@@ -33,9 +45,17 @@ def judge_bit(t, q, edge_s, sample_s, expected, vdd):
     return BitRead(correct, True, float(last))
 
 
-def judge_word(t, q_waves, edge_s, sample_s, expected, vdd):
-    """Judge a whole word; q_waves holds one array a bit, LSB first."""
-    return [judge_bit(t, q, edge_s, sample_s, (expected >> bit) & 1, vdd) for bit, q in enumerate(q_waves)]
+def judge_word(t, q_waves, edge_s, sample_s, expected, vdd, capture_s=None):
+    """Judge a whole word; q_waves holds one array a bit, LSB first.
+
+    capture_s is the next rising clock edge, one nominal period after
+    edge_s unless given.
+    """
+    if capture_s is None:
+        capture_s = edge_s + PERIOD_NS * 1e-9
+    if not edge_s < sample_s < capture_s:
+        raise MeasureError(f"the sample at {sample_s * 1e9:.3f} ns does not lie between its edge and the capture edge")
+    return [judge_bit(t, q, edge_s, sample_s, capture_s, (expected >> bit) & 1, vdd) for bit, q in enumerate(q_waves)]
 
 
 def glitches(t, q, start_s, stop_s, vdd):

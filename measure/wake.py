@@ -4,7 +4,7 @@ import os
 
 from . import sequence
 from .reads import HIGH, LOW, clock_edges, edge_near, judge_word
-from .waves import MeasureError, average, crossings, main, read_wrdata, value_at
+from .waves import MeasureError, average, crossings, main, read_wrdata, require_end, value_at
 
 NS = 1e-9
 MACRO = "xmacro"
@@ -37,6 +37,7 @@ def read_complete(bits, edge_s, sample_s):
 
 def measure_wake(waves, cycles, windows):
     t = waves["time"]
+    require_end(t, sequence.edge_ns(len(cycles)) * NS)
     vdd = float(waves["vdd"][0])
     edges = clock_edges(t, waves["clk"], vdd)
     q_waves = [waves[f"q{bit}"] for bit in range(sequence.BITS)]

@@ -19,21 +19,10 @@ def read_wrdata(path, required=()):
     """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: file missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header:
-            raise MeasureError(f"{path}: empty file")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}")
+    try:
+        header, rows = read_rows(path)
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{path}: not a text file ({error.reason} at byte {error.start})")
     if len(rows) < 2:
         raise MeasureError(f"{path}: fewer than two data rows")
     data = np.array(rows)
@@ -50,6 +39,32 @@ def read_wrdata(path, required=()):
     if missing:
         raise MeasureError(f"{path}: columns missing: {', '.join(missing)}")
     return waves
+
+
+def read_rows(path):
+    """Header names and numeric rows of a wrdata file."""
+    with open(path, encoding="utf-8") as handle:
+        header = handle.readline().split()
+        if not header:
+            raise MeasureError(f"{path}: empty file")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}")
+    return header, rows
+
+
+def require_end(t, stop_s, tolerance_s=1e-12):
+    """Fail a record that stops before the end of its bench's plan."""
+    if t[-1] < stop_s - tolerance_s:
+        raise MeasureError(f"the record stops at {t[-1] * 1e9:.3f} ns, before the end of the plan at {stop_s * 1e9:.3f} ns")
 
 
 def plain_name(name):
@@ -108,6 +123,20 @@ def run_dir():
     if not folder:
         raise MeasureError("SIGNOFF_DIR is not set")
     return folder
+
+
+def corner_vdd():
+    """Supply of the current signoff corner, in volts."""
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a number: {text}")
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise MeasureError(f"SIGNOFF_VDD is not a supply: {text}")
+    return vdd
 
 
 def main(measure):

@@ -59,3 +59,8 @@ def test_q_already_correct_fails():
 def test_bad_input_fails(name):
     with pytest.raises(MeasureError):
         run(name)
+
+
+def test_record_short_of_plan_fails():
+    with pytest.raises(MeasureError, match="stops at"):
+        run("short_record.txt")

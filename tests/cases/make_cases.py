@@ -47,7 +47,19 @@ def write_table(path, signals, stop_s, drop=(), garble=None, extra_times=(), dig
             if garble is not None and row == garble:
                 fields[3] = "1.2e-0x"
             handle.write(" ".join(fields) + "\n")
-    print(f"wrote {os.path.relpath(path, HERE)}")
+    print(f"wrote {path}")
+
+
+def write_binary(path, source):
+    """Copy a text table with one field replaced by Latin-1 bytes."""
+    with open(source, "rb") as handle:
+        lines = handle.read().split(b"\n")
+    fields = lines[5].split()
+    fields[-1] = b"0.85\xb5V\xff"
+    lines[5] = b" ".join(fields)
+    with open(path, "wb") as handle:
+        handle.write(b"\n".join(lines))
+    print(f"wrote {path}")
 
 
 def clock(stop_s):
@@ -74,13 +86,20 @@ PATTERN_ACCESSES = [
 ]
 
 MACRO = "xmacro"
+R_LEVEL = 0.843
 
 
-def pattern_signals(slow_rise_ns, slow_fall_ns, least_split_mv, glitch=False, wrong_sign=False, stuck_bit=None, strays=()):
+def pattern_signals(slow_rise_ns, slow_fall_ns, least_split_mv, glitch=False, wrong_sign=False, late=(), strays=(),
+                    holds=(), rail=()):
     """Q settles 1.5 ns after each read edge except one slow bit of each polarity.
 
     The addressed wordline is high from 0.4 to 2.4 ns after each access
     edge. strays lists (cycle, word, level) bumps of 0.5 ns at 1.0 ns.
+    late lists (cycle, bit, delay_ns) bits that move at another delay, or
+    never in that cycle with a delay of None. holds lists (cycle, bit)
+    bits that leave their level from 9.3 to 9.7 ns, between the sample
+    and the capture edge. rail lists (cycle, level) steps of VPRE from
+    1 ns before the cycle's edge to 0.5 ns after it; R stays at R_LEVEL.
     """
     stop_s = sequence.edge_ns(len(PATTERN_ACCESSES)) * NS
     signals = {"clk": clock(stop_s), "vdd": Signal(VDD)}
@@ -97,6 +116,10 @@ def pattern_signals(slow_rise_ns, slow_fall_ns, least_split_mv, glitch=False, wr
         for stray_cycle, word, level in strays:
             if stray_cycle == cycle:
                 wl[word].pulse(edge_s + 1.0 * NS, level, 0.5 * NS)
+        for rail_cycle, level in rail:
+            if rail_cycle == cycle:
+                vpre.go(edge_s - 1.0 * NS, level)
+                vpre.go(edge_s + 0.5 * NS, 0.85)
         if step.op == "write" and step.tag == "all_columns":
             vpre.go(edge_s + 1.0 * NS, 0.80)
             vpre.go(edge_s + 3.0 * NS, 0.85, 10 * NS)
@@ -104,6 +127,7 @@ def pattern_signals(slow_rise_ns, slow_fall_ns, least_split_mv, glitch=False, wr
             continue
         sae.pulse(edge_s + 0.9 * NS, VDD, 0.9 * NS)
         strobe.pulse(edge_s + 1.4 * NS, VDD, 0.4 * NS)
+        unmoved = 0
         for bit in range(16):
             one = (step.data >> bit) & 1
             # bitlines split at 0.3 V/ns from 0.4 ns, 157.5 mV at SAE; column 7 of read 1 is the least
@@ -123,17 +147,25 @@ def pattern_signals(slow_rise_ns, slow_fall_ns, least_split_mv, glitch=False, wr
                 delay = slow_rise_ns
             if cycle == 3 and bit == 1:
                 delay = slow_fall_ns
-            if stuck_bit == bit and cycle == 3:
+            for late_cycle, late_bit, late_ns in late:
+                if (late_cycle, late_bit) == (cycle, bit):
+                    delay = late_ns
+            if delay is None:
+                unmoved |= 1 << bit
                 continue
             q[bit].go(edge_s + delay * NS - 0.1 * NS, VDD if one else 0.0, 0.2 * NS)
+        for hold_cycle, bit in holds:
+            if hold_cycle == cycle:
+                q[bit].pulse(edge_s + 9.3 * NS, VDD - q[bit].values[-1], 0.4 * NS)
         if glitch and step.tag == "repeat" and cycle == 7:
             q[9].pulse(edge_s + 1.2 * NS, 0.5, 0.3 * NS)
-        previous = step.data if not (stuck_bit is not None and cycle == 3) else step.data ^ (1 << stuck_bit)
+        previous = step.data ^ unmoved
     signals.update({f"{MACRO}.sae": sae, f"{MACRO}.strobe": strobe, f"{MACRO}.vpre": vpre})
     signals.update({f"q{bit}": q[bit] for bit in range(16)})
     signals.update({f"{MACRO}.bl{bit}": bl[bit] for bit in range(16)})
     signals.update({f"{MACRO}.blb{bit}": blb[bit] for bit in range(16)})
     signals.update({f"{MACRO}.wl{word}": wl[word] for word in range(16)})
+    signals.update({f"{MACRO}.xbias.r": Signal(R_LEVEL), f"{MACRO}.vddp": Signal(VDD - 0.05)})
     return signals, stop_s
 
 
@@ -225,6 +257,17 @@ def wake_signals(held_low=True, wrong_first=False, release=True, slow_ns=2.0):
     return signals, stop_s
 
 
+# Active cases: the bench's own plan, 4 mA for 2 ns after every busy edge on 1 mA
+def active_signals():
+    cycles = sequence.active_accesses()
+    stop_s = sequence.edge_ns(len(cycles)) * NS
+    supply = Signal(1e-3)
+    for cycle, step in enumerate(cycles):
+        if step.tag == "busy":
+            supply.pulse(sequence.edge_ns(cycle) * NS, 5e-3, 2 * NS)
+    return {"clk": clock(stop_s), "vdd": Signal(VDD), "i_vdd": supply}, stop_s
+
+
 # Butterfly cases: steep piecewise-linear half-cells with known trip points
 def half_cell(trip, gain=1000.0):
     vin = np.linspace(0.0, VDD, 1201)
@@ -232,17 +275,33 @@ def half_cell(trip, gain=1000.0):
     return vin, vout
 
 
+def asymmetric_cell():
+    """Half-cells whose butterfly crosses at Q = 0.4 V, QB = 0.8 V.
+
+    The upper lobe is the square from (0, 0.8) to (0.4, 1.2). The lower
+    lobe lies between a line of curve a from (0.4, 0.6) to (1.2, 0) and a
+    line of curve b from (0.7, 0.8) to (1.2, 0). Its largest square, of
+    side 0.2429 V, has its lower corner on curve a at Q = 0.4571 V,
+    QB = 0.5571 V, so it lies on the upper side of Q = QB, where a split
+    at Q = QB leaves a largest square of 0.2242 V.
+    """
+    vin = np.linspace(0.0, VDD, 1201)
+    a = np.interp(vin, [0.0, 0.399, 0.4, VDD], [VDD, VDD, 0.6, 0.0])
+    b = np.interp(vin, [0.0, 0.8, 0.801, VDD], [VDD, 0.7, 0.0, 0.0])
+    return vin, a, b
+
+
 def write_curve(path, vin, vout, garble=False):
     with open(path, "w") as handle:
         handle.write("v-sweep v(out)\n")
         for index, (x, y) in enumerate(zip(vin, vout)):
             handle.write(f"{x:.6e} {'nan' if garble and index == 600 else f'{y:.6e}'}\n")
-    print(f"wrote {os.path.relpath(path, HERE)}")
+    print(f"wrote {path}")
 
 
-def main():
+def main(root):
     # pattern cases
-    folder = os.path.join(HERE, "pattern")
+    folder = os.path.join(root, "pattern")
     os.makedirs(folder, exist_ok=True)
     signals, stop = pattern_signals(2.1, 2.7, 95)
     write_table(os.path.join(folder, "slow_fall.txt"), signals, stop)
@@ -252,7 +311,7 @@ def main():
     write_table(os.path.join(folder, "glitch.txt"), signals, stop)
     signals, stop = pattern_signals(2.1, 2.7, 95, wrong_sign=True)
     write_table(os.path.join(folder, "wrong_sign.txt"), signals, stop)
-    signals, stop = pattern_signals(2.1, 2.7, 95, stuck_bit=6)
+    signals, stop = pattern_signals(2.1, 2.7, 95, late=((3, 6, None),))
     write_table(os.path.join(folder, "stuck_bit.txt"), signals, stop)
     # an unaddressed wordline rises in a read and in an idle cycle, in both orders
     signals, stop = pattern_signals(2.1, 2.7, 95, strays=((2, 5, 0.45), (8, 3, 0.35)))
@@ -265,6 +324,40 @@ def main():
     write_table(os.path.join(folder, "garbled.txt"), signals, stop, garble=40)
     signals[f"{MACRO}.sae"] = Signal(0.0)
     write_table(os.path.join(folder, "sae_dead.txt"), signals, stop)
+
+    # a record that stops within the last, idle cycle, and one with bytes that are not text
+    signals, stop = pattern_signals(2.1, 2.7, 95)
+    write_table(os.path.join(folder, "short_record.txt"), signals, stop - 3 * NS)
+    write_binary(os.path.join(folder, "binary.txt"), os.path.join(folder, "slow_fall.txt"))
+
+    # bit 3 valid only after the sample, in the first and in the second checker read
+    signals, stop = pattern_signals(2.1, 2.7, 95, late=((2, 3, 9.5),))
+    write_table(os.path.join(folder, "late_first.txt"), signals, stop)
+    signals, stop = pattern_signals(2.1, 2.7, 95, late=((3, 3, 9.5),))
+    write_table(os.path.join(folder, "late_second.txt"), signals, stop)
+
+    # bit 3 not moving in its read at all, in either read
+    signals, stop = pattern_signals(2.1, 2.7, 95, late=((2, 3, None),))
+    write_table(os.path.join(folder, "never_first.txt"), signals, stop)
+    signals, stop = pattern_signals(2.1, 2.7, 95, late=((3, 3, None),))
+    write_table(os.path.join(folder, "never_second.txt"), signals, stop)
+
+    # Q leaving its level after the sample and before the capture edge,
+    # and bit 0 moving to the next read's level 0.4 ns before that edge
+    signals, stop = pattern_signals(2.1, 2.7, 95, holds=((2, 9),))
+    write_table(os.path.join(folder, "hold_first.txt"), signals, stop)
+    signals, stop = pattern_signals(2.1, 2.7, 95, holds=((3, 9),))
+    write_table(os.path.join(folder, "hold_second.txt"), signals, stop)
+    signals, stop = pattern_signals(2.1, 2.7, 95, late=((3, 0, -0.4),))
+    write_table(os.path.join(folder, "early_next.txt"), signals, stop)
+
+    # VPRE off R at read edges, the larger error first or last; larger
+    # steps at a write edge and an idle edge must not count
+    others = ((1, R_LEVEL + 0.040), (8, R_LEVEL - 0.045))
+    signals, stop = pattern_signals(2.1, 2.7, 95, rail=others + ((2, R_LEVEL + 0.024), (7, R_LEVEL - 0.018)))
+    write_table(os.path.join(folder, "rail_first.txt"), signals, stop)
+    signals, stop = pattern_signals(2.1, 2.7, 95, rail=others + ((2, R_LEVEL - 0.018), (7, R_LEVEL + 0.024)))
+    write_table(os.path.join(folder, "rail_last.txt"), signals, stop)
 
     # cell records beside one main record, on its time points: written
     # changes only, then three unwritten ones (an unaddressed word in a
@@ -282,7 +375,7 @@ def main():
     write_table(os.path.join(folder, "cells_missing.txt"), written, stop, drop=(f"{MACRO}.xcol4.xcell2.q",), extra_times=grid | main_times, digits=3)
 
     # wake cases
-    folder = os.path.join(HERE, "wake")
+    folder = os.path.join(root, "wake")
     os.makedirs(folder, exist_ok=True)
     signals, stop = wake_signals()
     write_table(os.path.join(folder, "good.txt"), signals, stop)
@@ -296,9 +389,17 @@ def main():
     write_table(os.path.join(folder, "no_release.txt"), signals, stop)
     signals, stop = wake_signals()
     write_table(os.path.join(folder, "garbled.txt"), signals, stop, garble=25)
+    write_table(os.path.join(folder, "short_record.txt"), signals, stop - 3 * NS)
+
+    # active cases
+    folder = os.path.join(root, "active")
+    os.makedirs(folder, exist_ok=True)
+    signals, stop = active_signals()
+    write_table(os.path.join(folder, "good.txt"), signals, stop)
+    write_table(os.path.join(folder, "short_record.txt"), signals, stop - 3 * NS)
 
     # butterfly cases
-    folder = os.path.join(HERE, "butterfly")
+    folder = os.path.join(root, "butterfly")
     os.makedirs(folder, exist_ok=True)
     write_curve(os.path.join(folder, "trip_0v40.txt"), *half_cell(0.40))
     write_curve(os.path.join(folder, "trip_0v60.txt"), *half_cell(0.60))
@@ -308,6 +409,16 @@ def main():
     write_curve(os.path.join(folder, "rising.txt"), vin, VDD - vout)
     write_curve(os.path.join(folder, "stuck_high.txt"), vin, np.clip(VDD - 0.05 * vin, 0, VDD))
 
+    # sweeps that stop at 0.70 V or start at 0.10 V
+    write_curve(os.path.join(folder, "short_sweep.txt"), vin[vin <= 0.7 + 1e-9], vout[vin <= 0.7 + 1e-9])
+    write_curve(os.path.join(folder, "late_start.txt"), vin[vin >= 0.1 - 1e-9], vout[vin >= 0.1 - 1e-9])
+
+    # a strongly asymmetric cell
+    vin, a, b = asymmetric_cell()
+    write_curve(os.path.join(folder, "asymmetric_a.txt"), vin, a)
+    write_curve(os.path.join(folder, "asymmetric_b.txt"), vin, b)
+    write_binary(os.path.join(folder, "binary.txt"), os.path.join(folder, "trip_0v60.txt"))
+
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1] if len(sys.argv) > 1 else HERE)
