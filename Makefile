@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 GENERATED := spice/flowsense.sp benches/stim/pattern.inc benches/stim/wake.inc benches/stim/active.inc benches/stim/state.inc benches/stim/wake_state.inc
 
-.PHONY: all setup build sequencer generated pattern check test signoff clean
+.PHONY: all setup build sequencer generated pattern crossings check test signoff clean
 
 all: build pattern
 
@@ -36,6 +36,10 @@ benches/stim/%.inc: scripts/make_stimulus.py measure/sequence.py
 # run the macro at the typical corner
 pattern: build
 	signoff sim signoff/flowsense.toml pattern --corner tt
+
+# short benches at the corner crossings, outside CI; writes doc/crossings.md
+crossings: build
+	$(PYTHON) scripts/crossings.py
 
 check: build test signoff
 
