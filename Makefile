@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 GENERATED := spice/flowsense.sp benches/stim/pattern.inc benches/stim/wake.inc benches/stim/active.inc benches/stim/state.inc benches/stim/wake_state.inc
 
-.PHONY: all setup build sequencer generated pattern check test signoff clean
+.PHONY: all setup build sequencer generated layout pattern check test signoff clean
 
 all: build pattern
 
@@ -18,7 +18,7 @@ build/.setup: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-build: setup sequencer generated
+build: setup sequencer generated layout
 
 sequencer: build/wake_sequencer.sp
 
@@ -26,6 +26,17 @@ build/wake_sequencer.sp: rtl/wake_sequencer.sv scripts/synth_sequencer.sh
 	bash scripts/synth_sequencer.sh
 
 generated: $(GENERATED)
+
+# draw the column and its picture; the klayout module comes with $(PYTHON_EXE)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: build/column.gds
+
+build/column.gds: scripts/draw_column.py
+	$(LAYOUT_PYTHON) scripts/draw_column.py $@
+
+doc/column_layout.png: build/column.gds scripts/plot_column.py
+	$(LAYOUT_PYTHON) scripts/plot_column.py $< $@
 
 spice/flowsense.sp: scripts/make_top.py
 	$(PYTHON) scripts/make_top.py
