@@ -337,7 +337,7 @@ def quad(y_top, nets):
         for x in (g_left, g_right):
             rect("poly", x - 0.25, row_y - 0.18, x + 0.25, row_y + height + 0.18)
         # dummy gates keep the end fingers in the same surroundings as the inner ones
-        for x in (0.91, 4.48 - 0.5):
+        for x in (0.91, 3.98):
             rect("poly", x, row_y - 0.18, x + 0.5, row_y + height + 0.18)
 
     # gate contacts: upper row above, lower row below, each on its own level
@@ -382,7 +382,13 @@ def quad(y_top, nets):
     rect("m2", x0 - 0.145, y_d - 0.1, x2 + 0.1, y_d + 0.1)
     rect("m1", x0 - 0.105, row1 + 1.0, x0 + 0.105, y_d + 0.145)
     via1(x0, y_d)
-    return y_low2 - 0.3
+    # dummy gates down to one Metal1 strap on VSS, below the gate contacts
+    y_dummy = y_low2 - 0.5
+    for x in (0.91, 3.98):
+        rect("poly", x, y_dummy - 0.15, x + 0.5, row0 - 0.18)
+        contact(x + 0.25, y_dummy)
+    link("VSS", nets["VSS"], y_dummy, 0.91 + 0.25 - 0.13, 3.98 + 0.25 + 0.13)
+    return y_dummy - 0.3
 
 
 def label_track(net, nets):
