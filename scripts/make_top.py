@@ -7,10 +7,10 @@ import sys
 WORDS = 16
 BITS = 16
 
-# Estimated wire loads in fF, one capacitor on each routed net
+# Estimated wire loads in fF, one capacitor on each routed net. The bitlines
+# and the wordlines' runs over the array lie inside the drawn column, whose
+# extracted netlist carries them.
 WIRE_FF = {
-    "BL": 20,          # 16 cells at 2 to 3 um of Metal2, plus the strap to the amplifier
-    "WL": 15,          # 16 cells at about 3 um of Metal1/Metal3
     "VPRE": 60,        # rail across 16 columns
     "VBN": 20,         # tail bias across 16 columns
     "SAE": 20,
@@ -64,13 +64,9 @@ def main():
 
     lines += ["", "* estimated wire loads"]
     for bit in range(BITS):
-        lines.append(cap(f"bl{bit}", f"BL{bit}", WIRE_FF["BL"]))
-        lines.append(cap(f"blb{bit}", f"BLB{bit}", WIRE_FF["BL"]))
         lines.append(cap(f"so{bit}", f"SO{bit}", WIRE_FF["SO"]))
         lines.append(cap(f"dw{bit}", f"DW{bit}", WIRE_FF["DW"]))
         lines.append(cap(f"dwb{bit}", f"DWB{bit}", WIRE_FF["DW"]))
-    for word in range(WORDS):
-        lines.append(cap(f"wl{word}", f"WL{word}", WIRE_FF["WL"]))
     for bit in range(4):
         lines.append(cap(f"ar{bit}", f"AR{bit}", WIRE_FF["AR"]))
     for net in ("VPRE", "VBN", "SAE", "STROBE", "PRE_B", "DCLK", "WLEN", "HOLD", "PDX"):
