@@ -18,7 +18,8 @@ PITCH = 5.39
 CELL_HEIGHT = 1.7
 TAP_HEIGHT = 1.6
 
-# periphery M2 tracks, 0.41 um apart; BL sits on track 0 and BLB on track 9
+# Periphery nets run on vertical Metal2 tracks 0.41 um apart. BL is track 0
+# and BLB track 9, where the cells' bitlines run.
 def track(index):
     return round(0.85 + 0.41 * index, 3)
 
@@ -56,16 +57,13 @@ def via1(x, y):
     square("via1", x, y, 0.19)
 
 
-# stack from Metal1 to Metal4 with wide pads on Metal2 and Metal3
-def stack(x, y, upto="m4", horizontal=True):
-    pad = (0.5, 0.29) if horizontal else (0.29, 0.5)
+# stack from Metal1 up to a Metal4 strap, pads wide enough for the area rules
+def stack(x, y):
     square("via1", x, y, 0.19)
     rect("m1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
-    rect("m2", x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)
+    rect("m2", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
     square("via2", x, y, 0.19)
-    if upto == "m3":
-        return
-    rect("m3", x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)
+    rect("m3", x - 0.25, y - 0.145, x + 0.25, y + 0.145)
     square("via3", x, y, 0.19)
 
 
@@ -224,7 +222,12 @@ def link(net, x, y, xa=None, xb=None):
     tracks.setdefault((net, x), []).append(y)
 
 
-def strip(y0, xc, width, sequence, pmos, nets):
+# Gate to contact row, 0.41 um at least so that two vias on one track clear V1.b
+def gate_step(length):
+    return max(0.41, 0.22 + length / 2)
+
+
+def strip(y0, xc, width, sequence, nets):
     """Vertical diffusion from y0 upward, gates crossing it, gate contacts on the left."""
     wide = max(width, 0.3)
     terminals = []
@@ -233,7 +236,7 @@ def strip(y0, xc, width, sequence, pmos, nets):
     terminals.append((sequence[0], y))
     for index in range(1, len(sequence), 2):
         gate, length = sequence[index]
-        step = max(0.41, 0.19 + length / 2, 0.22 + length / 2)
+        step = gate_step(length)
         y += step
         gates.append((gate, y, length))
         y += step
@@ -274,19 +277,11 @@ def tap(y, x1, x2, pmos_well, net_track):
 
 def group(y_top, strips, pmos, nets, tap_x=(0.9, 4.5)):
     """Stack strips downward from y_top, with a tap below them; returns the bottom."""
-    heights = []
     y = y_top
-    placed = []
     for xc, width, sequence in strips:
-        # measure the strip first
-        probe = 0.3
-        for index in range(1, len(sequence), 2):
-            length = sequence[index][1]
-            probe += 2 * max(0.41, 0.19 + length / 2, 0.22 + length / 2)
-        heights.append(probe)
-    for (xc, width, sequence), height in zip(strips, heights):
+        height = 0.3 + sum(2 * gate_step(gate[1]) for gate in sequence[1::2])
         y -= height
-        strip(y, xc, width, sequence, pmos, nets)
+        strip(y, xc, width, sequence, nets)
         y -= 0.5
     if pmos:
         # one implant over every PMOS of the group, clear of the well tap below
@@ -463,7 +458,9 @@ def periphery(y_top):
 
 def main():
     top_y = array()
+    print(f"draw_column: {ROWS} cells and a tap row, {top_y:.2f} um high")
     bottom = periphery(-0.15)
+    print(f"draw_column: periphery down to {bottom:.2f} um")
 
     # bitlines from the top cell to the pair
     for net, x in (("BL", track(0)), ("BLB", track(9))):
