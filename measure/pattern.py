@@ -27,7 +27,8 @@ def cell_columns():
 
 
 def cell_node(bit, word):
-    return f"{MACRO}.xcol{bit}.xcell{word}.q"
+    # the extracted column names a cell's storage nodes xcellN_q and xcellN_qb
+    return f"{MACRO}.xcol{bit}.xcell{word}_q"
 
 
 def unwritten_changes(t, cells, wordlines, writes, vdd, window_s=2 * NS):

@@ -188,7 +188,7 @@ def cell_signals(unwritten=()):
     for bit, word, cycle, at_ns in unwritten:
         cell = cells[(bit, word)]
         cell.go(sequence.edge_ns(cycle) * NS + at_ns * NS, VDD - cell.values[-1])
-    return {f"{MACRO}.xcol{bit}.xcell{word}.q": cell for (bit, word), cell in cells.items()}
+    return {f"{MACRO}.xcol{bit}.xcell{word}_q": cell for (bit, word), cell in cells.items()}
 
 
 # Wake cases: two short power-downs, each followed by two reads
@@ -372,7 +372,7 @@ def main(root):
     write_table(os.path.join(folder, "cells_written.txt"), written, stop, extra_times=grid | main_times, digits=3)
     write_table(os.path.join(folder, "cells_unwritten.txt"), unwritten, stop, extra_times=grid | main_times, digits=3)
     write_table(os.path.join(folder, "cells_other_times.txt"), written, stop, digits=3)
-    write_table(os.path.join(folder, "cells_missing.txt"), written, stop, drop=(f"{MACRO}.xcol4.xcell2.q",), extra_times=grid | main_times, digits=3)
+    write_table(os.path.join(folder, "cells_missing.txt"), written, stop, drop=(f"{MACRO}.xcol4.xcell2_q",), extra_times=grid | main_times, digits=3)
 
     # wake cases
     folder = os.path.join(root, "wake")
