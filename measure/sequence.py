@@ -67,6 +67,8 @@ WAKE_PD_NS = 1000.0
 WAKE_SETTINGS = 0
 ENTRY_OFFSET_NS = 5.3         # power-down entry, after the last access has ended
 RELEASE_OFFSETS_NS = (5.3, 9.0)  # after a falling edge; 1 ns before a rising edge
+CLOCK_STOP_AFTER_NS = 20.0
+CLOCK_RUN_BEFORE_NS = 250.0
 
 
 def wake_data(word):
@@ -99,6 +101,25 @@ def wake_plan():
         entry = edge_ns(len(cycles)) + ENTRY_OFFSET_NS
     cycles.append(Access("idle"))
     return cycles, windows
+
+
+def wake_clock_stops():
+    """Stretches in which the wake bench holds CLK low, (first, last) edge in ns.
+
+    The host may stop the clock in power-down. Each window stops it from
+    the first falling edge CLOCK_STOP_AFTER_NS after entry until
+    CLOCK_RUN_BEFORE_NS before release, so that the supply current is
+    still averaged with a running clock and the simulator's step can grow
+    in between.
+    """
+    _, windows = wake_plan()
+    stops = []
+    for entry, release in windows:
+        first = entry + CLOCK_STOP_AFTER_NS
+        last = release - CLOCK_RUN_BEFORE_NS
+        if last > first:
+            stops.append((first, last))
+    return stops
 
 
 def wake_stop_ns():
