@@ -36,6 +36,14 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **delta too large.** 270 mV at tt left 3 mV of tail headroom at fs_hot. A 19 kOhm rppd gives 186 to 248 mV.
 - **The rail is lower than planned.** The plan's window put VPRE near 0.82 V at ss_cold. In this kit the rail runs from 0.57 V (fs_hot) to 0.83 V (ff_hot), which is what the precharge and the bitcell see.
 
+## Column layout
+
+- **PMOS implant too tight (pSD.i, pSD.b).** Each PMOS strip first got its own pSD, drawn 0.18 um around its diffusion as pSD.c asks. That encloses the gates by 0.18 um where pSD.i asks 0.30 um, and it leaves the implants of strips 0.5 um apart only 0.14 um apart where pSD.b asks 0.31 um. One implant now covers every PMOS of a group, 0.3 um past the widest diffusion, and stops short of the well tap below.
+- **Gate poly too close to the contact landings (Gat.d).** The first gate-to-contact pitch in the periphery strips came from the contact-to-gate spacing alone (0.19 um + L/2). A device narrower than 0.3 um has its contact rows widened to 0.3 um, and those landings came 0.04 um from the gate poly, where Gat.d asks 0.07 um. The pitch became 0.22 um + L/2.
+- **Two vias on one track too close (V1.b).** At 0.22 um + L/2 a gate row and the next contact row of the same net land on one Metal2 track, as the diode-connected M12 of the sense amplifier does on the N track, and their Via1 cuts were 0.095 um apart. The Metal1 links of neighbouring rows were also 0.075 um apart (M1.b). The pitch is now at least 0.41 um, which gives exactly the 0.22 um of V1.b.
+- **Landing metal drawn to the cut (V1.c1, M1.c1, M2.d).** The Metal1 links from a contact row out to its track ended flush with the outer contact and with the Via1, where the endcap must be 0.05 um. A Metal2 track piece that holds one via was only the via plus its endcaps, under the 0.144 um2 of M2.d. The links now overhang every cut by 0.05 um at the ends, and a Metal2 track piece is at least 0.75 um long.
+- **The offset row fell back to the schematic.** The first column configuration ran the macro's offset bench, which places the bias block beside the column. The bias block has no layout, so signoff judged offset_sigma on the schematic only (the item offset_sigma/schematic) and failed the row itself. The column has its own bench (column_offset), where a 1 um diode like the bias block's sets VBN from the 10 uA reference and VPRE is held at the bias block's level for each corner, taken from the schematic offset bench with the bias block (0.571 V at fs_hot to 0.834 V at ff_hot). The row now runs on the extracted column at all five corners, 3.38 to 3.52 mV sigma over 30 samples in `signoff run signoff/column.toml`.
+
 ## Whole macro
 
 - **Kit cells inside a netlist cell were not pulled in.** Listed as `netlist`, the synthesised sequencer reached the run without the kit cells it instantiates. It is listed with `schematic`, which signoff reads for its instances.
