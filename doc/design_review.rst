@@ -1,7 +1,7 @@
 flowsense design review
 =======================
 
-Findings DR-1 to DR-12 come from the review of the plan, made from the requirements and the plan alone before design work; each is a concrete failing case, and the plan was changed for each. A second reading of the plan added the cases R2-1 to R2-4, each of which held for the plan. The review of the first cut found DR-13 to DR-21, of which the table holds those whose fix exists now. The status column says whether the test or run that covers a finding exists now or comes with a later part.
+Findings DR-1 to DR-12 come from the review of the plan, made from the requirements and the plan alone before design work; each is a concrete failing case, and the plan was changed for each. A second reading of the plan added the cases R2-1 to R2-4, each of which held for the plan. The review of the first cut found DR-13 to DR-21. The status column says whether the test or run that covers a finding exists now or comes with a later part.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,43 @@ Findings DR-1 to DR-12 come from the review of the plan, made from the requireme
    * - R2-4
      - The specification asks for an own measurement of LU.b and the wide-metal spacing, which the plan had declined, leaving a row that could never close.
      - medium
-     - A short script of the project's own measures both rules on the drawn column.
-     - Comes with the column's layout, and must pass on it before the row layout_rule_script leaves signoff/pending.
+     - No script of the project's own is written. The kit's KLayout deck that signoff's drc check runs holds LU.b in its front-end run and M1.e, M1.f, Mn.e, Mn.f and TM2.bR in its back-end run, and the project writes no check that signoff makes.
+     - The column's DRC in signoff/column.toml, zero errors. The row layout_rule_script stays in signoff/pending with this reason.
+   * - DR-13
+     - In power-down the IREF pin was clamped to VSS, so at release 10 uA had to recharge the reference net before VBN could rise. With 200 fF on IREF, VBN at the first SAE of a late release at ss_cold was 0.445 V, a tail current of 1 % of nominal.
+     - high
+     - In power-down the reference is steered into a copy of the VBN diode, so the pin stays at its operating level, and VBN is clamped to VSS. Every bench that feeds IREF puts 200 fF on the net beside the source's 10 MOhm.
+     - The wake bench with 200 fF on IREF at every corner, both release phases (wake_time, wake_retention). The offset, sa_bias and rail_loop benches carry the same net.
+   * - DR-14
+     - SAE fired at 422 to 749 mV of split and the wordline stayed on well after STROBE, so every read took about 0.46 pC from VPRE and the rail sat 43 to 64 mV low at read edges at ss_cold. rail_recovery compared two already-sagged levels.
+     - medium
+     - The two WL-to-SAE delay stages are shortened so that SAE fires at about 150 mV of split at ss_cold, and a read ends one minimum stage after STROBE. STROBE waits longer after SAE so that the smaller split resolves before the data-out register loads. The pattern bench saves R and VDDP.
+     - The pattern bench at every corner: rail_error_mv, the largest VPRE minus R at any read edge, against the project row rail_recovery (10 mV), beside split_mv and access_ns.
+   * - DR-15
+     - The butterfly and cell_mc benches held the bitlines at 0.72 VDD, 0.778 V at fs_hot, where the bias block makes 0.570 V.
+     - medium
+     - Both decks place the bias block with its reference and take the bitline level from its VPRE at that corner.
+     - butterfly at every corner (rnm) and cell_mc at the corners of its rows.
+   * - DR-16
+     - Six defects let failing records pass: a record that stopped early, a butterfly sweep short of its range, lobes split at Q = QB, an invalid bit left out of access_ns, Q judged only at the sample, and a traceback on a file that is not text.
+     - medium
+     - Each measurement checks that its record reaches the plan's end and that each sweep spans 0 to VDD, splits the lobes at the curves' crossing, sets the access figure to the cycle length when a bit is invalid, judges Q from the sample to the load flip-flop's capture edge, and turns a decoding error into a measurement error.
+     - A test on known waveforms for each defect in tests/, with the worst case placed first and last.
+   * - DR-17
+     - A sequencer behind the main header released its reset only once VDDP was up, 1.5 to 1.8 ns after a late release at ss_cold, so READY rose one edge late.
+     - high
+     - The sequencer stays on VDD, so its reset follows PD directly.
+     - The wake bench's late release, PD falling 1 ns before a rising edge, at every corner (wake2_ns inside wake_time).
+   * - DR-18
+     - VSSA carries about 0.7 pF and picoamperes at ss_cold, so a 1 us power-down never shows the clamp's settled level, and a 0.2 V low end of the window lets the array exceed its budget at ff_hot.
+     - medium
+     - The window is 0.25 to 0.35 V, the wake bench starts in power-down from its operating point with the data preset, pd_ua is averaged over the last 200 ns of the power-down, and the hold margin is judged at the settled VSSA.
+     - The wake bench printing VSSA at release, and the vssa bench printing the settled VSSA and the hold margin at it at every corner, against project rows.
+   * - DR-19
+     - At ss_cold the 16 tails and SAE's own edge pull VDDP and every mirror node D down 25 to 65 mV at the start of a sense, which an ideal VDDP in sa_bias did not show.
+     - medium
+     - sa_bias takes VDDP from the power-down block's header with the macro's VDDP capacitance and switches all 16 tails. Its DC analyses run with the measured amplifier enabled alone, the rail that the macro has between reads.
+     - sa_bias at every corner: pair_saturation at ss_cold is the least of the static margins and the margin over the first 0.5 ns of a sense with all 16 tails switching; tail_headroom is taken at the header's rail.
    * - DR-20
      - The measured run times did not fit the compute budget, sixteen Q-load flip-flops cost about 11 % of each whole-macro run, and the wake bench spent 16 write cycles before its first power-down.
      - medium
