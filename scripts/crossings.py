@@ -111,7 +111,9 @@ def parse_run(run, rows):
         if match:
             verdicts[match.group(1)] = (match.group(2), match.group(3))
         if line.startswith("Not a sign-off."):
-            netlist = "schematic" if "Schematic of" in line else line
+            text = line[len("Not a sign-off. "):].split("; runs in")[0]
+            plain = text.startswith("Schematic of") and "xtract" not in text.lower()
+            netlist = "schematic" if plain else text
     if run["exit"] not in (0, 1) or (run["exit"] and not verdicts and failure is None):
         failure = (run["stderr"].strip() or run["stdout"].strip() or "no output").splitlines()[-1]
 
