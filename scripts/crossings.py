@@ -213,7 +213,8 @@ def render(started, commit, dirty, runs, rows, missing, extra):
         "",
         "The skewed MOS corners are taken cold at 1.08 V, because the margins that these "
         "testbenches measure (read and write margins, read current, the headroom of the sense "
-        "amplifier's pair and tail, the rail margin) shrink with the supply. The high end of "
+        "amplifier's pair and tail, the rail margin) are expected to be smallest at the low "
+        "end of the supply. The high end of "
         "the supply bears mainly on leakage, which the whole-macro wake testbench measures at "
         "ff_hot. The HBT corner follows the passives, and the macro contains no HBT.",
         "",
