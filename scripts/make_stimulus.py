@@ -83,6 +83,9 @@ def write_state(path, words):
     The benches start in power-down, so the registers and latches behind the
     header sit at VSS. The cells and the Q-load flip-flop's slave keep a state
     of their own, and without it the operating point leaves them metastable.
+    Only a cell's high node is set. Its low node then follows the pull-down
+    to the array source line, which the clamp holds above VSS in power-down,
+    so the operating point starts from the settled source line.
     """
     with open(path, "w") as handle:
         handle.write("* initial state of the cells and the Q-load flip-flop\n")
@@ -91,8 +94,8 @@ def write_state(path, words):
             for word in range(sequence.WORDS):
                 one = (words[word] >> bit) & 1
                 cell = f"xmacro.xcol{bit}.xcell{word}"
-                high, low = ("q", "qb") if one else ("qb", "q")
-                handle.write(f".ic v({cell}.{high})={{vdd}} v({cell}.{low})=0\n")
+                high = "q" if one else "qb"
+                handle.write(f".ic v({cell}.{high})={{vdd}}\n")
         handle.write(".ic v(xload0.net5)=0 v(xload0.net2)={vdd}\n")
     print(f"wrote {path}")
 

@@ -59,7 +59,7 @@ XNO8 no8 o4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ keeper, minimum
 
 * Drive Q from VDD, low while HOLD is high. The HOLD device sits next to VDD,
 * so the collapsed slave node opens no path into VDDP.
-XPQ1 pq HOLD VDD VDD sg13_lv_pmos w=3u l=0.13u $ two in series drive a flip-flop input and 20 fF in about 60 ps
+XPQ1 pq HOLD VDD VDD sg13_lv_pmos w=3u l=0.25u $ off in power-down at the full VDS, so long: 4 nA at ff_hot against 24 nA at 0.13 um
 XPQ2 Q o3 pq VDD sg13_lv_pmos w=3u l=0.13u $ two in series drive a flip-flop input and 20 fF in about 60 ps
 XNQ1 Q o3 VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ half the stacked PMOS width, for a falling Q as fast as a rising one
 XNQ2 Q HOLD VSS VSS sg13_lv_nmos w=1u l=0.13u $ HOLD is static, sized to hold Q against the load's coupling

@@ -1,6 +1,6 @@
 * Power-down control
 
-.subckt pd_control PD CLK READY VDDP PDX PDX_B HOLD SEQ_CLK SEQ_RST_B VSSA VDD VSS
+.subckt pd_control PD CLK READY_S READY VDDP PDX PDX_B HOLD SEQ_CLK SEQ_RST_B VDDS FOOT_GATE VDD VSS
 
 * Invert PD for the header, clamp and isolation. A PMOS that is off in
 * power-down and not in a stack has L = 0.2 um, which cuts its leakage at
@@ -21,11 +21,14 @@ XPH3 header_gate header_drive VDD VDD sg13_lv_pmos w=3u l=0.13u
 XNH3 header_gate header_drive VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * Sense the header gate itself for the clamp side. The middle stage is
-* long and narrow, so that the dead time stays above 200 ps at ff_hot.
+* long and narrow, so that the dead time stays above 200 ps at ff_hot. Its
+* NMOS is two devices in series, because it is off in power-down and a
+* single long NMOS leaks more in this kit than a short one.
 XPH4 header_delay header_gate VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 XNH4 header_delay header_gate VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPH5 header_delay_b header_delay VDD VDD sg13_lv_pmos w=0.15u l=0.4u
-XNH5 header_delay_b header_delay VSS VSS sg13_lv_nmos w=0.15u l=0.4u
+XNH5A header_delay_b header_delay header_delay_s VSS sg13_lv_nmos w=0.15u l=0.2u
+XNH5B header_delay_s header_delay VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 XPH6 header_sense header_delay_b VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 XNH6 header_sense header_delay_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -45,7 +48,8 @@ XNC3 clamp_gate clamp_drive VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XPC4 clamp_delay clamp_gate VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 XNC4 clamp_delay clamp_gate VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPC5 clamp_delay_b clamp_delay VDD VDD sg13_lv_pmos w=0.15u l=0.4u
-XNC5 clamp_delay_b clamp_delay VSS VSS sg13_lv_nmos w=0.15u l=0.4u
+XNC5A clamp_delay_b clamp_delay clamp_delay_s VSS sg13_lv_nmos w=0.15u l=0.2u
+XNC5B clamp_delay_s clamp_delay VSS VSS sg13_lv_nmos w=0.15u l=0.2u
 XPC6 clamp_sense clamp_delay_b VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 XNC6 clamp_sense clamp_delay_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
@@ -100,22 +104,44 @@ XPL8 clk_gated clk_b VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 XNL8 clk_gated clk_b VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 XGATE SEQ_CLK clk_gated seq_enable VDD VSS sg13g2_lgcp_1
 
-* Release the sequencer reset through an inverter of its own, sized for
-* the reset pins of four flip-flops
-XPS1 SEQ_RST_B PD VDD VDD sg13_lv_pmos w=0.6u l=0.2u
-XNS1 SEQ_RST_B PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* Hold the array source line VSSA at VSS in operation, and let it rise in
-* power-down, where the cells then leak through a negative access gate
-* voltage and a raised pull-down source. The footer carries a whole row's
-* read current, under 0.6 mA, with about 10 mV of drop at ss_cold. Its
-* gate follows not PD through two stages of its own, so it is on before
-* the header and long before the first wordline after release.
+* Switch the sequencer's own supply VDDS straight from not PD, outside the
+* break-before-make, so that it is up well before the first edge of a late
+* release. 4 um charges the sequencer in about 0.2 ns at ss_cold, and at
+* L = 0.2 um it leaks some 8 nA at ff_hot. VDDS is not clamped, so it sinks
+* until the header's leakage meets the sequencer's.
+XPS2 seq_head_gate pd_b VDD VDD sg13_lv_pmos w=0.4u l=0.2u
+XNS2 seq_head_gate pd_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XSEQHEAD VDDS seq_head_gate VDD VDD sg13_lv_pmos w=4u l=0.2u ng=2
+
+* Release the sequencer reset from a delayed copy of not PD, about 0.3 ns
+* at ss_cold, so that VDDS is up before the flip-flops leave reset and the
+* release still comes well before the first edge 1 ns after PD falls.
+XPR0 reset_delay pd_b VDD VDD sg13_lv_pmos w=0.15u l=0.4u
+XNR0A reset_delay pd_b reset_delay_s VSS sg13_lv_nmos w=0.15u l=0.2u
+XNR0B reset_delay_s pd_b VSS VSS sg13_lv_nmos w=0.15u l=0.2u
+XPR1 reset_delay_b reset_delay VDD VDD sg13_lv_pmos w=0.15u l=0.6u
+XNR1 reset_delay_b reset_delay VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPR2 reset_drive reset_delay_b VDD VDD sg13_lv_pmos w=0.3u l=0.2u
+XNR2 reset_drive reset_delay_b VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+* sized for the reset pins of three flip-flops
+XPS1 SEQ_RST_B reset_drive VDD VDD sg13_lv_pmos w=0.6u l=0.2u
+XNS1 SEQ_RST_B reset_drive VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* Isolate READY from the collapsed sequencer. The NMOS stack is cut by not
+* PD, so a sequencer output at any level draws nothing in power-down.
+XPY0 ready_nand READY_S VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XPY1 ready_nand pd_b VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNY0 ready_nand READY_S ready_stack VSS sg13_lv_nmos w=0.4u l=0.13u
+XNY1 ready_stack pd_b VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+* drives the control, the latch and the decoder, some 20 fF
+XPY2 READY ready_nand VDD VDD sg13_lv_pmos w=0.8u l=0.2u
+XNY2 READY ready_nand VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+
+* Hold VSSA at VSS in operation and let the clamp raise it in power-down.
+* The footer gate, about 60 fF, follows not PD through two stages of its
+* own, so it is on before the header and long before the first wordline.
 XPF0 foot_b pd_b VDD VDD sg13_lv_pmos w=0.3u l=0.2u
 XNF0 foot_b pd_b VSS VSS sg13_lv_nmos w=0.2u l=0.13u
-XPF1 foot_gate foot_b VDD VDD sg13_lv_pmos w=2u l=0.2u
-XNF1 foot_gate foot_b VSS VSS sg13_lv_nmos w=1u l=0.13u
-XFOOT VSSA foot_gate VSS VSS sg13_lv_nmos w=48u l=0.13u ng=16
-* Clamp VSSA in power-down with a diode-connected NMOS, which sinks the
-* array's leakage at a level of a few hundred millivolts
-XVCL VSSA VSSA VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPF1 FOOT_GATE foot_b VDD VDD sg13_lv_pmos w=1.5u l=0.25u
+XNF1 FOOT_GATE foot_b VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends pd_control
