@@ -13,7 +13,8 @@ PD_WINDOW_NS = 200.0
 
 def columns():
     names = ["time", "clk", "vdd", "pd", "i_vdd", "i_vddp", "rref",
-             f"{MACRO}.sae", f"{MACRO}.vddp", f"{MACRO}.vbn", f"{MACRO}.vpre"]
+             f"{MACRO}.sae", f"{MACRO}.vddp", f"{MACRO}.vbn", f"{MACRO}.vpre",
+             "i_array", "i_sequencer", f"{MACRO}.vssa"]
     return names + [f"q{bit}" for bit in range(sequence.BITS)]
 
 
@@ -51,6 +52,8 @@ def measure_wake(waves, cycles, windows):
     figures["pd_ua"] = average(t, waves["i_vdd"], start_s, stop_s) * 1e6
     figures["pd_vddp_ua"] = average(t, waves["i_vddp"], start_s, stop_s) * 1e6
     figures["pd_vdd_direct_ua"] = figures["pd_ua"] - figures["pd_vddp_ua"]
+    figures["pd_array_ua"] = average(t, waves["i_array"], start_s, stop_s) * 1e6
+    figures["pd_sequencer_ua"] = average(t, waves["i_sequencer"], start_s, stop_s) * 1e6
 
     wake_times = []
     for number, release_s in enumerate(releases, start=1):
@@ -59,6 +62,7 @@ def measure_wake(waves, cycles, windows):
         if not reads:
             raise MeasureError(f"the sequence has no reads after wake {number}")
         figures[f"vddp_release{number}_mv"] = value_at(t, waves[f"{MACRO}.vddp"], release_s) * 1e3
+        figures[f"vssa_release{number}_mv"] = value_at(t, waves[f"{MACRO}.vssa"], release_s) * 1e3
 
         # Q must be low up to the first read, so that every bit of the all-ones word toggles
         first_edge_s = edge_near(edges, sequence.edge_ns(reads[0][0]) * NS)

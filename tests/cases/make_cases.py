@@ -183,6 +183,7 @@ def wake_signals(held_low=True, wrong_first=False, release=True, slow_ns=2.0):
     signals = {"clk": clock(stop_s), "vdd": Signal(VDD), "pd": Signal(0.0)}
     supply, vddp_current = Signal(3e-6), Signal(3e-6)
     vddp, vbn, vpre, rref, sae = Signal(VDD), Signal(0.45), Signal(0.85), Signal(0.85), Signal(0.0)
+    array_current, sequencer_current, vssa = Signal(1e-6), Signal(0.2e-6), Signal(0.0)
     q = [Signal(0.0 if held_low else VDD) for _ in range(16)]
     previous = [0 if held_low else 1] * 16
     windows = list(WAKE_WINDOWS)
@@ -201,10 +202,17 @@ def wake_signals(held_low=True, wrong_first=False, release=True, slow_ns=2.0):
                 previous = [0] * 16
             supply.go(entry * NS + 10 * NS, 0.4e-6, 20 * NS)
             vddp_current.go(entry * NS + 10 * NS, 0.1e-6, 20 * NS)
+            array_current.go(entry * NS + 10 * NS, 0.25e-6, 20 * NS)
+            sequencer_current.go(entry * NS + 10 * NS, 0.01e-6, 20 * NS)
+            # the source line settles at 0.3 V in the first window and is still rising in the second
+            vssa.go(entry * NS + 1 * NS, 0.3 if entry == WAKE_WINDOWS[0][0] else 0.2, 100 * NS)
             if release:
                 signals["pd"].go(release_ns * NS, 0.0)
             supply.go(release_ns * NS, 3e-6)
             vddp_current.go(release_ns * NS, 3e-6)
+            array_current.go(release_ns * NS, 1e-6)
+            sequencer_current.go(release_ns * NS, 0.2e-6)
+            vssa.go(release_ns * NS + 0.1 * NS, 0.0, 0.1 * NS)
             vddp.go(release_ns * NS + 0.2 * NS, VDD, 1 * NS)
             vbn.go(release_ns * NS + 1.0 * NS, 0.45, 4 * NS)
         if step.op != "read":
@@ -220,7 +228,8 @@ def wake_signals(held_low=True, wrong_first=False, release=True, slow_ns=2.0):
                 q[bit].go(edge_s + delay * NS - 0.1 * NS, VDD if one else 0.0, 0.2 * NS)
                 previous[bit] = one
     signals.update({"i_vdd": supply, "i_vddp": vddp_current, "rref": rref,
-                    f"{MACRO}.sae": sae, f"{MACRO}.vddp": vddp, f"{MACRO}.vbn": vbn, f"{MACRO}.vpre": vpre})
+                    f"{MACRO}.sae": sae, f"{MACRO}.vddp": vddp, f"{MACRO}.vbn": vbn, f"{MACRO}.vpre": vpre,
+                    "i_array": array_current, "i_sequencer": sequencer_current, f"{MACRO}.vssa": vssa})
     signals.update({f"q{bit}": q[bit] for bit in range(16)})
     return signals, stop_s
 
