@@ -1,14 +1,21 @@
 * bitcell read butterfly
 
-* The bitlines sit at the precharge rail during a read. This level is an
-* estimate until the bias block sets the rail.
-.param vrail = {0.72*vdd}
-
 * Feed the supplies and the read condition
 vdd vdd 0 {vdd}
 vwl wl 0 {vdd}
-vbl bl 0 {vrail}
-vblb blb 0 {vrail}
+vbl bl 0 {vdd}
+vblb blb 0 {vdd}
+
+* Take the rail from the bias block, fed 10 uA through 10 Mohm with
+* 200 fF on the reference net, awake and precharging
+vref vref 0 {vdd}
+iref vref iref 10u
+rref vref iref 10meg
+cref iref 0 200f
+vpdx pdx 0 0
+vpdxb pdx_b 0 {vdd}
+vpreb pre_b 0 0
+xbias iref pdx pdx_b pre_b vbn vpre vdd vdd 0 bias
 
 * Break the loop into two half-cells, each read onto its own bitline
 vq q 0 0
@@ -22,7 +29,22 @@ xhalf_b qb q_out bl wl vdd 0 0 bitcell_half
 xcell bl blb wl vdd 0 0 bitcell
 
 .control
-save v(qb_out) v(q_out) v(vdd)
+save v(qb_out) v(q_out) v(vdd) v(vpre)
+
+* Hold the bitlines at VDD until the bias block has set VPRE, then at VPRE
+op
+let vrail = v(vpre)
+set rail = "$&vrail"
+let vsupply = v(vdd)
+set supply = "$&vsupply"
+print vrail
+
+* Power the bias block down once the rail is read. Its operating point
+* needs gmin stepping, which can leave the held cells off their nodesets.
+alter vpdx = $supply
+alter vpdxb = 0
+alter vbl = $rail
+alter vblb = $rail
 op
 let vtop = v(vdd)
 set sweep_top = "$&vtop"
