@@ -208,18 +208,26 @@ def tap_row(y0):
 tracks = {}
 
 
-def link(net, x, y, xa=None, xb=None):
-    # Metal1 from the shape at [xa, xb] out to the net's track, then up to it
-    xa = x if xa is None else xa
-    xb = x if xb is None else xb
-    lo = min(xa, x - 0.145)
-    hi = max(xb, x + 0.145)
-    if hi - lo < 0.45:
-        middle = (lo + hi) / 2
-        lo, hi = middle - 0.225, middle + 0.225
-    rect("m1", lo, y - 0.105, hi, y + 0.105)
-    via1(x, y)
-    tracks.setdefault((net, x), []).append(y)
+def targets(place):
+    # a net's track, or several tracks; a (x, part) pair keeps that track's piece apart
+    if isinstance(place, (list, tuple)):
+        return [item if isinstance(item, tuple) else (item, None) for item in place]
+    return [(place, None)]
+
+
+def link(net, place, y, xa=None, xb=None):
+    for x, part in targets(place):
+        # Metal1 from the shape at [xa, xb] out to the net's track, then up to it
+        left = x if xa is None else xa
+        right = x if xb is None else xb
+        lo = min(left, x - 0.145)
+        hi = max(right, x + 0.145)
+        if hi - lo < 0.45:
+            middle = (lo + hi) / 2
+            lo, hi = middle - 0.225, middle + 0.225
+        rect("m1", lo, y - 0.105, hi, y + 0.105)
+        via1(x, y)
+        tracks.setdefault((net, x) if part is None else (net, x, part), []).append(y)
 
 
 # Gate to contact row, 0.41 um at least so that two vias on one track clear V1.b
@@ -227,8 +235,8 @@ def gate_step(length):
     return max(0.41, 0.22 + length / 2)
 
 
-def strip(y0, xc, width, sequence, nets):
-    """Vertical diffusion from y0 upward, gates crossing it, gate contacts on the left."""
+def strip(y0, xc, width, sequence, nets, side=-1):
+    """Vertical diffusion from y0 upward, gates crossing it, gate contacts on the left (side -1) or right."""
     wide = max(width, 0.3)
     terminals = []
     gates = []
@@ -254,10 +262,12 @@ def strip(y0, xc, width, sequence, nets):
         xa, xb = xc - span / 2 - 0.05, xc + span / 2 + 0.05
         link(net, nets[net], ty, xa, xb)
     for net, gy, length in gates:
-        xg = xc - wide / 2 - 0.24
-        rect("poly", xc - width / 2 - 0.18 if width >= 0.3 else xc - width / 2, gy - length / 2, xc + width / 2 + 0.18, gy + length / 2)
+        xg = xc + side * (wide / 2 + 0.24)
+        near = 0.18 if width >= 0.3 else 0.0
+        left, right = (near, 0.18) if side < 0 else (0.18, near)
+        rect("poly", xc - width / 2 - left, gy - length / 2, xc + width / 2 + right, gy + length / 2)
         rect("poly", xg - 0.15, gy - max(length, 0.3) / 2, xg + 0.15, gy + max(length, 0.3) / 2)
-        rect("poly", xg, gy - length / 2, xc - width / 2, gy + length / 2)
+        rect("poly", xg, gy - length / 2, xc + side * width / 2, gy + length / 2)
         contact(xg, gy)
         link(net, nets[net], gy, xg - 0.13, xg + 0.13)
     return y_top
@@ -278,14 +288,15 @@ def tap(y, x1, x2, pmos_well, net_track):
 def group(y_top, strips, pmos, nets, tap_x=(0.9, 4.5)):
     """Stack strips downward from y_top, with a tap below them; returns the bottom."""
     y = y_top
-    for xc, width, sequence in strips:
+    for xc, width, sequence, *more in strips:
+        options = more[0] if more else {}
         height = 0.3 + sum(2 * gate_step(gate[1]) for gate in sequence[1::2])
         y -= height
-        strip(y, xc, width, sequence, nets)
+        strip(y, xc, width, sequence, dict(nets, **options.get("nets", {})), options.get("side", -1))
         y -= 0.5
     if pmos:
         # one implant over every PMOS of the group, clear of the well tap below
-        half = max(max(width, 0.3) for xc, width, sequence in strips) / 2
+        half = max(max(entry[1], 0.3) for entry in strips) / 2
         rect("psd", PITCH / 2 - half - 0.3, y + 0.5 - 0.3, PITCH / 2 + half + 0.3, y_top + 0.3)
     tap_y = y - 0.15
     tap(tap_y, tap_x[0], tap_x[1], pmos, nets["VDD" if pmos else "VSS"])
@@ -298,7 +309,8 @@ def well(y_bottom, y_top):
 
 def draw_tracks():
     by_x = {}
-    for (net, x), ys in tracks.items():
+    for key, ys in tracks.items():
+        net, x = key[0], key[1]
         lo, hi = min(ys) - 0.145, max(ys) + 0.145
         if hi - lo < 0.75:
             mid = (lo + hi) / 2
@@ -355,14 +367,15 @@ def quad(y_top, nets):
     rect("m1", x1 - 0.105, row0 + height - 0.5, x1 + 0.105, y_up + 0.6)
     link("S", nets["S"], y_up + 0.5, x1 - 0.105, x1 + 0.105)
 
-    # upper-row drains straight onto their tracks
-    for net, x in (("OUT", x0), ("D", x2)):
-        for y in (row0 + 0.5, row0 + height - 0.5):
+    # Lower-row drains onto OUT and D, which run down to the load. The upper row
+    # reaches them through the crossings below, on pieces of track of its own.
+    for net, x, row_y in (("OUT", x0, row0), ("D", x2, row0), ("OUT", x2, row1), ("D", x0, row1)):
+        for y in (row_y + 0.5, row_y + height - 0.5):
             via1(x, y)
-            tracks.setdefault((net, x), []).append(y)
+            tracks.setdefault((net, x) if row_y == row1 else (net, x, "upper"), []).append(y)
 
     # OUT over to the lower row's right column on Metal3
-    tracks.setdefault(("OUT", x0), []).append(y_out)
+    tracks.setdefault(("OUT", x0, "upper"), []).append(y_out)
     square("via2", x0, y_out, 0.19)
     rect("m3", x0 - 0.145, y_out - 0.1, x2 + 0.145, y_out + 0.1)
     rect("m3", x2 - 0.1, row1 + 1.0, x2 + 0.1, y_out + 0.1)
@@ -373,7 +386,7 @@ def quad(y_top, nets):
         rect("m3", x2 - 0.1, y - 0.145, x2 + 0.1, y + 0.145)
 
     # D over to the lower row's left column on Metal2
-    tracks.setdefault(("D", x2), []).append(y_d)
+    tracks.setdefault(("D", x2, "upper"), []).append(y_d)
     rect("m2", x0 - 0.145, y_d - 0.1, x2 + 0.1, y_d + 0.1)
     rect("m1", x0 - 0.105, row1 + 1.0, x0 + 0.105, y_d + 0.145)
     via1(x0, y_d)
@@ -383,21 +396,38 @@ def quad(y_top, nets):
         rect("poly", x, y_dummy - 0.15, x + 0.5, row0 - 0.18)
         contact(x + 0.25, y_dummy)
     link("VSS", nets["VSS"], y_dummy, 0.91 + 0.25 - 0.13, 3.98 + 0.25 + 0.13)
-    return y_dummy - 0.3
+    return y_up, y_dummy - 0.3
+
+
+def bridge(x, y_high, y_low):
+    """Metal4 from a Metal2 track at y_high down to one at y_low, over the pair."""
+    for y in (y_high, y_low):
+        square("via2", x, y, 0.19)
+        rect("m3", x - 0.1, y - 0.375, x + 0.1, y + 0.375)
+        square("via3", x, y, 0.19)
+    rect("m4", x - 0.1, y_low - 0.145, x + 0.1, y_high + 0.145)
 
 
 def label_track(net, nets):
-    label("m2", net, nets[net], tracks[(net, nets[net])][0])
+    x, part = targets(nets[net])[0]
+    label("m2", net, x, tracks[(net, x) if part is None else (net, x, part)][0])
 
 
 def periphery(y_top):
-    precharge_nets = {"VDD": track(-1), "BL": track(0), "VPRE": track(1), "PRE_B": track(2),
-                      "PDX_B": track(3), "PRE": track(4), "BLB": track(9), "VSS": track(10)}
-    write_nets = {"VDD": track(-1), "BL": track(0), "DW": track(1), "DWB": track(2), "WSEL": track(3),
-                  "stack_blb": track(4), "stack_bl": track(5), "BLB": track(9), "VSS": track(10)}
-    sense_nets = {"VDD": track(-1), "BL": track(0), "VDDP": track(1), "OUT": track(2), "SAE": track(3),
-                  "SO": track(4), "N": track(5), "T": track(5), "SAEB": track(6), "VBN": track(6),
-                  "D": track(7), "S": track(8), "BLB": track(9), "VSS": track(10)}
+    # PRE_B on tracks mirrored about the middle, so that its edge reaches BL and BLB alike
+    precharge_nets = {"VDD": track(-1), "BL": track(0), "PRE_B": (track(2), track(7)), "PDX_B": track(3),
+                      "PRE": track(4), "VPRE": track(5), "BLB": track(9), "VSS": track(10)}
+    write_nets = {"VDD": track(-1), "BL": track(0), "WSEL": track(2), "stack_bl": track(3),
+                  "DW": track(4), "DWB": track(5), "stack_blb": track(6), "BLB": track(9),
+                  "VSS": track(10)}
+
+    # Tail above the pair, load and output stage below it, so that the bitlines end
+    # at the pair and N can take track 0 below it. SAE keeps to track 4, crosses
+    # the pair on Metal4 and has VDDP on both sides through the well.
+    sense_nets = {"VDD": track(-1), "BL": track(0), "N": track(0), "D": track(2), "T": track(3),
+                  "SAE": track(4), "S": track(5), "VBN": track(6), "SAEB": track(6), "OUT": track(7),
+                  "SO": track(8), "BLB": track(9), "VSS": track(10), "VDDP": (track(3), track(5))}
+    tail_nets = dict(sense_nets, SAE=((track(4), "tail"),))
     mid = PITCH / 2
 
     # precharge and power-down holders in one well
@@ -406,7 +436,7 @@ def periphery(y_top):
         (mid, 1.5, ["BL", ("PRE_B", 0.13), "VPRE", ("PRE_B", 0.13), "BLB"]),
         (mid, 0.5, ["BL", ("PRE_B", 0.13), "BLB"]),
         (mid, 0.3, ["BL", ("PDX_B", 0.13), "VDD", ("PDX_B", 0.13), "BLB"]),
-        (mid, 0.6, ["PRE", ("PRE_B", 0.13), "VDD"]),
+        (mid, 0.8, ["PRE", ("PRE_B", 0.2), "VDD"]),
     ], True, precharge_nets)
     well(bottom, y)
     for net in ("PRE_B", "PDX_B", "VPRE"):
@@ -426,34 +456,46 @@ def periphery(y_top):
     for net in ("DW", "DWB", "WSEL"):
         label_track(net, write_nets)
 
-    # sense amplifier: load, reset and output inverter in one well
+    # sense amplifier tail, its switch next to the pair
+    y = bottom - 0.45
+    bottom = group(y, [
+        (mid, 1.0, ["VSS", ("VBN", 0.13), "T", ("VBN", 0.13), "VSS"]),
+        (mid, 0.15, ["S", ("VBN", 0.13), "VSS"]),
+        (mid, 2.0, ["S", ("SAE", 0.13), "T"]),
+    ], False, tail_nets)
+    label_track("VBN", sense_nets)
+    label_track("SAE", tail_nets)
+
+    # input pair, then a substrate tap under it
+    y_up, bottom = quad(bottom - 0.3, sense_nets)
+    tap(bottom - 0.15, 0.9, 4.5, False, track(10))
+    bottom -= 0.3
+
+    # SAE from the switch's gate over the pair
+    y_under = bottom - 0.4
+    tracks.setdefault(("SAE", track(4)), []).append(y_under)
+    bridge(track(4), tracks[("SAE", track(4), "tail")][0], y_under)
+
+    # load, OUT to D switch, output inverter and SAE inverter in one well
     y = bottom - 0.75
     bottom = group(y, [
         (mid, 2.0, ["VDDP", ("D", 0.75), "D", ("D", 0.75), "VDDP", ("D", 0.75), "OUT", ("D", 0.75), "VDDP"]),
         (mid, 0.5, ["OUT", ("SAE", 0.13), "D"]),
-        (mid, 2.0, ["SO", ("OUT", 0.13), "VDDP", ("D", 0.13), "N"]),
+        (mid, 2.0, ["SO", ("OUT", 0.13), "VDDP", ("D", 0.13), "N"], {"side": 1}),
         (mid, 0.3, ["SAEB", ("SAE", 0.13), "VDDP"]),
     ], True, sense_nets)
     well(bottom, y)
     label_track("VDDP", sense_nets)
 
-    # sense amplifier NMOS
+    # SAE inverter and output pull-downs
     y = bottom - 0.31 - 0.35
     bottom = group(y, [
-        (mid, 1.0, ["SO", ("N", 0.13), "VSS", ("N", 0.13), "N"]),
         (mid, 0.15, ["SAEB", ("SAE", 0.13), "VSS"]),
         (mid, 0.3, ["SO", ("SAEB", 0.13), "VSS"]),
-        (mid, 2.0, ["S", ("SAE", 0.13), "T"]),
-        (mid, 1.0, ["VSS", ("VBN", 0.13), "T", ("VBN", 0.13), "VSS"]),
-        (mid, 0.15, ["S", ("VBN", 0.13), "VSS"]),
+        (mid, 1.0, ["SO", ("N", 0.13), "VSS", ("N", 0.13), "N"]),
     ], False, sense_nets)
-    for net in ("SAE", "SO", "VBN"):
-        label_track(net, sense_nets)
-    bottom = quad(bottom - 0.3, sense_nets)
-
-    # a last substrate tap under the pair
-    tap(bottom - 0.15, 0.9, 4.5, False, track(10))
-    return bottom - 0.3
+    label_track("SO", sense_nets)
+    return bottom
 
 
 def main():
@@ -464,7 +506,7 @@ def main():
 
     # bitlines from the top cell to the pair
     for net, x in (("BL", track(0)), ("BLB", track(9))):
-        tracks.setdefault((net, x), []).extend([bottom + 1.0, top_y - 0.2])
+        tracks[(net, x)].append(top_y - 0.2)
     draw_tracks()
     label("m2", "BL", track(0), top_y - 0.3)
     label("m2", "BLB", track(9), top_y - 0.3)

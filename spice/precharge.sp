@@ -2,7 +2,7 @@
 
 .subckt precharge BL BLB PRE_B PDX_B VPRE VDD VSS
 * Invert PRE_B on VDD for the NMOS half, so it is off in power-down
-XPINV PRE PRE_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives 1.6 um of NMOS gate
+XPINV PRE PRE_B VDD VDD sg13_lv_pmos w=0.8u l=0.2u $ drives 1.6 um of NMOS gate, long since it is off in power-down
 XNINV PRE PRE_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ half the PMOS
 
 * Pull both bitlines to the rail through transmission gates. The rail runs
