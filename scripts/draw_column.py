@@ -209,7 +209,8 @@ tracks = {}
 
 
 def targets(place):
-    # a net's track, or several tracks; a (x, part) pair keeps that track's piece apart
+    # A net may have several tracks. An (x, part) pair keeps that piece apart from
+    # the net's other pieces on the same track.
     if isinstance(place, (list, tuple)):
         return [item if isinstance(item, tuple) else (item, None) for item in place]
     return [(place, None)]
