@@ -109,15 +109,16 @@ XNG4 ng3 end_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ two in series, latch the st
 * Time the access from one delay line. Each tap is set by the channel length
 * of its own stage: tap_wl sets WLEN, the two tap_sae stages the WL-to-SAE
 * time, tap_strobe SAE to STROBE, tap_read the read end after STROBE and
-* tap_write the write end. SAE fires at about 150 mV of split at ss_cold,
+* tap_write the write end. SAE fires at 165 to 205 mV of split at ss_cold,
 * where the split is least, and a read ends one minimum stage after STROBE,
 * so the low bitline swings less and VPRE has less to recover. STROBE then
-* waits 0.75 ns for the smaller split to resolve. The write end moved out
+* waits about 0.9 ns at ss_cold, because the extracted amplifier and the
+* data-out register's setup need it at that split. The write end moved out
 * by a stage of its own, because an earlier SAE shortens every later tap.
 Xtap_wl go tap_wl VDDP VDD VSS control_delay length=0.13u
 Xtap_sae1 tap_wl sae_mid VDDP VDD VSS control_delay length=0.5u
 Xtap_sae2 sae_mid tap_sae VDDP VDD VSS control_delay length=0.5u
-Xtap_strobe tap_sae tap_strobe VDDP VDD VSS control_delay length=2u
+Xtap_strobe tap_sae tap_strobe VDDP VDD VSS control_delay length=2.4u
 Xtap_read tap_strobe tap_read VDDP VDD VSS control_delay length=0.13u
 Xtap_write tap_read tap_write VDDP VDD VSS control_delay length=0.5u
 
