@@ -2,7 +2,9 @@
 
 import os
 
-from . import sequence
+import numpy as np
+
+from . import pattern, sequence
 from .reads import HIGH, LOW, clock_edges, edge_near, judge_word
 from .waves import MeasureError, average, crossings, main, read_wrdata, require_end, value_at
 
@@ -100,10 +102,27 @@ def measure_wake(waves, cycles, windows):
     return figures
 
 
+def cell_changes(cell_waves, vdd):
+    """Changes of state of any cell; the wake bench writes none."""
+    count = 0
+    for name, q in cell_waves.items():
+        if name == "time":
+            continue
+        state = q > vdd / 2
+        count += int(np.count_nonzero(state[1:] != state[:-1]))
+    return count
+
+
 def measure(folder):
     waves = read_wrdata(os.path.join(folder, "wake.txt"), columns())
     cycles, windows = sequence.wake_plan()
-    return measure_wake(waves, cycles, windows)
+    figures = measure_wake(waves, cycles, windows)
+
+    # count cell flips, which the longer steps of power-down could cause
+    cell_waves = read_wrdata(os.path.join(folder, "cells.txt"), pattern.cell_columns())
+    require_end(cell_waves["time"], sequence.wake_stop_ns() * NS)
+    figures["cell_changes"] = cell_changes(cell_waves, waves["vdd"].max())
+    return figures
 
 
 if __name__ == "__main__":

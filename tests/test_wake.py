@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from measure import wake
+from measure import pattern, wake
 from measure.waves import MeasureError, read_wrdata
 
 HERE = os.path.dirname(__file__)
@@ -73,3 +73,13 @@ def test_bad_input_fails(name):
 def test_record_short_of_plan_fails():
     with pytest.raises(MeasureError, match="stops at"):
         run("short_record.txt")
+
+
+def test_still_cells_count_no_change():
+    cells = read_wrdata(os.path.join(CASES, "cells_still.txt"), pattern.cell_columns())
+    assert wake.cell_changes(cells, 1.2) == 0
+
+
+def test_flipped_cell_counts_each_change():
+    cells = read_wrdata(os.path.join(CASES, "cells_flip.txt"), pattern.cell_columns())
+    assert wake.cell_changes(cells, 1.2) == 2
