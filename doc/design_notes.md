@@ -35,6 +35,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **Power-down leakage of the bias** was 340 nA at ff_hot through the pass, sink and boost devices. In this kit PMOS leaks least at L = 0.25 um and NMOS at 0.13 um, which brought it to 97 nA.
 - **delta too large.** 270 mV at tt left 3 mV of tail headroom at fs_hot. A 19 kOhm rppd gives 186 to 248 mV.
 - **The rail is lower than planned.** The plan's window put VPRE near 0.82 V at ss_cold. In this kit the rail runs from 0.57 V (fs_hot) to 0.83 V (ff_hot), which is what the precharge and the bitcell see.
+- **The reference net delayed the wake (DR-13).** In power-down the IREF switch clamped the pin to VSS, so at release 10 uA first had to recharge the net outside the macro, and with 200 fF on it VBN was late. The reference is now steered into a copy of the VBN diode in power-down, so the pin stays at its operating level, and every bench that feeds IREF puts 200 fF on the net.
 
 ## Column layout
 
@@ -60,3 +61,12 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **Storage nodes were metastable after the operating point (DR-21).** At tt the operating point left every cell at 0.506 V on both nodes until the first clock edge. The benches start in power-down, so the registers and latches behind the header sit at VSS. The cells and the Q-load flip-flop's slave now get their state by .ic from benches/stim/state.inc (every cell 0) and benches/stim/wake_state.inc (the wake bench's words), both written by scripts/make_stimulus.py, and the operating point holds them at those levels at every corner.
 - **A cell flipped by the simulator could pass unseen (DR-21).** A flipped cell that is written again before it is read leaves no trace in the read data. The pattern bench now saves every cell's Q node, and its post script counts each change of state that falls outside a write cycle to that word, or that has no pulse on the word's wordline in the 2 ns before (unwritten_changes, held to at most 0 by the project row unwritten_cells). A cell that flips during a read therefore counts too.
 - **Consistency run of the integration setting (DR-21), outside CI.** The pattern bench ran at tt and ss_cold under a second setting, gear with reltol = 5e-4 instead of 1e-3, from copies of the decks that `signoff sim` writes, with the figures taken by measure/pattern.py. Both settings read 512 bits and 48 extra bits with no Q glitch, and every one of the 392 cell changes came under its own wordline pulse (unwritten_changes 0). Access time was 2.027 against 2.034 ns at tt and 2.811 against 2.826 ns at ss_cold, the split at SAE 651 against 647 mV and 442 against 441 mV, and the VPRE step after the all-column write 0.63 against 0.61 mV and 6.1 against 7.0 mV. Gear with Sparse 1.3 instead of KLU gave the KLU figures at tt to six digits, and its operating point failed at ss_cold. The trapezoidal rule with Sparse 1.3 stopped at 199.8 ns at tt, and its operating point failed at ss_cold.
+
+- **ngspice ignored the cell presets without a word once the column was extracted.** The extracted column names a cell's storage nodes xcellN_q and xcellN_qb, and an `.ic` on a node that does not exist (xcellN.q) is dropped silently, which a three-line deck shows. The presets and the pattern bench's saved nodes use the extracted names.
+- **Reads failed with the extracted column, though SO was right.** At tt the data-out register missed its setup: SO crossed mid-rail 0.45 ns after SAE, against about 0.37 ns on the schematic, and STROBE came 0.6 ns after SAE. The extracted netlist had 3.0 fF from SAE to the amplifier's OUT node and 1.5 to 1.8 fF from the bitlines into OUT, D and S, unequal between BL and BLB. SAE's edge kicked OUT up against its fall. The layout now shields SAE and carries it over the pair on Metal4, which removes that coupling, and STROBE waits about 0.9 ns after SAE at ss_cold (tap_strobe at L = 2.4 um). With 2.0 um the register still missed at ss_cold.
+- **Sense timing (DR-14).** Shortening the two WL-to-SAE stages from 1.2 um to 0.5 um moved SAE from 441 to 750 mV of split to 165 to 205 mV at ss_cold, and access at ss_cold from 2.83 ns to 2.6 to 2.75 ns in short write-and-read runs of the macro (schematic, extracted column). Stages of 0.45 um (about 150 mV) needed a later STROBE and gave a slower access, 2.66 to 2.84 ns, because the amplifier resolves more slowly from a smaller split.
+- **VPRE below R at read edges after back-to-back reads (DR-14), open.** In the short runs VPRE sat up to 16 mV below R at the next read edge at sf_hot and fs_hot, and 7.7 mV at ss_cold. Precharge recharges the read bitlines from VPRE, the regulator's pass device then draws that charge from VDDP through the header, and R, which follows VDDP, recovers faster than VPRE. Three attempts are recorded: the shorter sense timing above (from 10 to 14 mV down to 7.7 mV at ss_cold, schematic column), a VDDP capacitor of 42 by 42 um instead of 30 by 30 um (no change, 10.1 and 12.8 mV at ss_cold), and a VPRE capacitor of 45 by 45 um instead of 37 by 37 um (the run stopped with 'timestep too small' at 47 ns). rail_recovery stays in signoff/pending while it is missed.
+- **Tail headroom at the header's rail (DR-19).** With VDDP behind the header and all 16 tails held on in DC, VDDP sat 95 mV low at fs_hot and tail headroom was -25.6 mV. No read holds the tails on for more than about 1 ns, so sa_bias now takes its DC figures with the measured amplifier alone enabled, where VDDP is 22 mV low at fs_hot and tail headroom 22.3 mV, and judges the droop of a sense by a transient with all 16 tails switching: VDDP falls 29 to 36 mV and the pair keeps 141 mV of saturation margin at ss_cold.
+- **sa_bias's operating point failed at sf_cold** (1.08 V, -40 C, a crossing) with the header in the deck, at node xpdc.pd_b. A .nodeset with the header on lets it converge.
+- **The wake bench's step could not grow while the clock ran.** With a 20 ns cap the step in power-down averaged 0.29 ns, held down by the clock's edges, and the run at ss_cold stopped at 1033.7 ns with 'timestep too small'. The host now stops the clock from 20 ns after entry to 250 ns before release, so pd_ua is still averaged with a running clock, and the wake deck's cap is 1 ns. At tt, on a loaded machine, that run took 718 s of CPU against 1055 s with the 0.2 ns cap, and no cell changed state in either. The wake bench now saves every cell and fails a run in which any cell changes state.
+- **A 1 ns cap does not speed the pattern bench.** At tt it used 1037 s of CPU up to 690 ns, as much as the 0.2 ns cap, because the step is held by the accesses themselves, and at ss_cold it stopped at 41.8 ns. The pattern and active decks keep the 0.2 ns cap.
