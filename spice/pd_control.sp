@@ -106,16 +106,17 @@ XGATE SEQ_CLK clk_gated seq_enable VDD VSS sg13g2_lgcp_1
 
 * Switch the sequencer's own supply VDDS straight from not PD, outside the
 * break-before-make, so that it is up well before the first edge of a late
-* release. 4 um charges the sequencer in about 0.2 ns at ss_cold, and at
-* L = 0.2 um it leaks some 8 nA at ff_hot. VDDS is not clamped, so it sinks
-* until the header's leakage meets the sequencer's.
+* release. With 4 um, VDDS reaches 0.9 V some 0.6 ns after PD falls at
+* ss_cold, and at L = 0.2 um the header leaks 7 nA at ff_hot. VDDS is not
+* clamped, so it sinks until the header's leakage meets the sequencer's.
 XPS2 seq_head_gate pd_b VDD VDD sg13_lv_pmos w=0.4u l=0.2u
 XNS2 seq_head_gate pd_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XSEQHEAD VDDS seq_head_gate VDD VDD sg13_lv_pmos w=4u l=0.2u ng=2
 
-* Release the sequencer reset from a delayed copy of not PD, about 0.3 ns
-* at ss_cold, so that VDDS is up before the flip-flops leave reset and the
-* release still comes well before the first edge 1 ns after PD falls.
+* Release the sequencer reset from a delayed copy of not PD, so that VDDS
+* is up before the flip-flops leave reset. At ss_cold the reset releases
+* 0.8 ns after PD falls, 0.6 ns ahead of the gated clock's first edge on a
+* late release.
 XPR0 reset_delay pd_b VDD VDD sg13_lv_pmos w=0.15u l=0.4u
 XNR0A reset_delay pd_b reset_delay_s VSS sg13_lv_nmos w=0.15u l=0.2u
 XNR0B reset_delay_s pd_b VSS VSS sg13_lv_nmos w=0.15u l=0.2u
