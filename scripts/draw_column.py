@@ -116,17 +116,17 @@ def bitcell(y0, mirror):
 
         # inverter gate: pull-down, riser, pull-up
         S("poly", 0.42, 0.19, 1.48, 0.32)
-        S("poly", 1.35, 0.19, 1.48, 1.12)
+        S("poly", 1.35, 0.19, 1.48, 1.06)
 
     # left pull-up gate (QB) out to its contact, which takes QB on Metal2
-    R("poly", 1.35, 0.87, 2.46, 1.12)
-    R("poly", 2.16, 1.05, 2.46, 1.35)
+    R("poly", 1.35, 0.93, 2.46, 1.06)
+    R("poly", 2.16, 0.93, 2.46, 1.35)
     C(2.31, 1.2)
     R("m1", 2.165, 1.07, 2.545, 1.33)
     via1(2.31, Y(1.2))
 
     # right pull-up gate (Q) out to its contact, which takes Q on Metal1
-    R("poly", 2.67, 0.87, PITCH - 1.35, 1.12)
+    R("poly", 2.67, 0.93, PITCH - 1.35, 1.06)
     R("poly", 2.67, 0.845, 2.97, 1.145)
     C(2.82, 0.995)
 

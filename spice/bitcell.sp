@@ -6,9 +6,10 @@
 * in operation and which rises to about 0.3 V in power-down; every NMOS
 * body stays on VSS.
 .subckt bitcell_half IN OUT BIT WL VDD VSSA VSS
-* Pull up with the narrowest PMOS, so that a write wins at sf_hot, at
-* L = 0.25 um, which leaks 0.8 nA a cell less at ff_hot than 0.13 um
-XPU OUT IN VDD VDD sg13_lv_pmos w=0.15u l=0.25u
+* Pull up with the narrowest PMOS, so that a write wins at sf_hot, and
+* the shortest, because a longer one loses read margin with the bitlines
+* at the rail
+XPU OUT IN VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 * Pull down at 2.5 times the access width, for read margin at fs_hot
 XPD OUT IN VSSA VSS sg13_lv_nmos w=0.5u l=0.13u
 * Pass to the bitline with a narrow device, which keeps margin, leakage
