@@ -368,15 +368,15 @@ def quad(y_top, nets):
     rect("m1", x1 - 0.105, row0 + height - 0.5, x1 + 0.105, y_up + 0.6)
     link("S", nets["S"], y_up + 0.5, x1 - 0.105, x1 + 0.105)
 
-    # lower-row drains onto OUT and D, which run down to the load
-    for net, x in (("OUT", x2), ("D", x0)):
-        via1(x, row1 + 0.5)
-        tracks.setdefault((net, x), []).append(row1 + 0.5)
+    # Lower-row drains onto OUT and D, which run down to the load. The upper row
+    # reaches them through the crossings below, on pieces of track of its own.
+    for net, x, row_y in (("OUT", x0, row0), ("D", x2, row0), ("OUT", x2, row1), ("D", x0, row1)):
+        for y in (row_y + 0.5, row_y + height - 0.5):
+            via1(x, y)
+            tracks.setdefault((net, x) if row_y == row1 else (net, x, "upper"), []).append(y)
 
-    # OUT from the upper left column over to the lower right one on Metal3
-    rect("m1", x0 - 0.105, y_out - 0.145, x0 + 0.105, row0 + 0.5)
-    via1(x0, y_out)
-    rect("m2", x0 - 0.3, y_out - 0.145, x0 + 0.3, y_out + 0.145)
+    # OUT over to the lower row's right column on Metal3
+    tracks.setdefault(("OUT", x0, "upper"), []).append(y_out)
     square("via2", x0, y_out, 0.19)
     rect("m3", x0 - 0.145, y_out - 0.1, x2 + 0.145, y_out + 0.1)
     rect("m3", x2 - 0.1, row1 + 1.0, x2 + 0.1, y_out + 0.1)
@@ -386,10 +386,9 @@ def quad(y_top, nets):
         square("via2", x2, y, 0.19)
         rect("m3", x2 - 0.1, y - 0.145, x2 + 0.1, y + 0.145)
 
-    # D from the upper right column over to the lower left one on Metal2
-    rect("m1", x2 - 0.105, y_d - 0.145, x2 + 0.105, row0 + 0.5)
-    via1(x2, y_d)
-    rect("m2", x0 - 0.145, y_d - 0.1, x2 + 0.145, y_d + 0.1)
+    # D over to the lower row's left column on Metal2
+    tracks.setdefault(("D", x2, "upper"), []).append(y_d)
+    rect("m2", x0 - 0.145, y_d - 0.1, x2 + 0.1, y_d + 0.1)
     rect("m1", x0 - 0.105, row1 + 1.0, x0 + 0.105, y_d + 0.145)
     via1(x0, y_d)
     # dummy gates down to one Metal1 strap on VSS, below the gate contacts
@@ -427,7 +426,7 @@ def periphery(y_top):
     # at the pair and N can take track 0 below it. SAE keeps to track 4, crosses
     # the pair on Metal4 and has VDDP on both sides through the well.
     sense_nets = {"VDD": track(-1), "BL": track(0), "N": track(0), "D": track(2), "T": track(3),
-                  "SAE": track(4), "S": track(5), "VBN": track(6), "SAEB": track(2), "OUT": track(7),
+                  "SAE": track(4), "S": track(5), "VBN": track(6), "SAEB": track(6), "OUT": track(7),
                   "SO": track(8), "BLB": track(9), "VSS": track(10), "VDDP": (track(3), track(5))}
     tail_nets = dict(sense_nets, SAE=((track(4), "tail"),))
     mid = PITCH / 2
