@@ -17,6 +17,8 @@ XCN1 VSSA VSSA clamp_n1 VSS sg13_lv_nmos w=0.15u l=0.13u
 XCN2 clamp_n1 VSSA clamp_n2 VSS sg13_lv_nmos w=0.15u l=0.13u
 XCN3 clamp_n2 VSSA clamp_n3 VSS sg13_lv_nmos w=0.15u l=0.13u
 XCN4 clamp_n3 VSSA VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* own n-well on VSSA, so that no body effect weakens it
-XCP VSS VSS VSSA VSSA sg13_lv_pmos w=0.15u l=1u
+* Own n-well on VSSA, so that no body effect weakens it. L = 0.5 um
+* centres the window with the cells' pull-ups at L = 0.13 um: 255 mV at tt
+* to 344 mV at ff_hot.
+XCP VSS VSS VSSA VSSA sg13_lv_pmos w=0.15u l=0.5u
 .ends array_source
