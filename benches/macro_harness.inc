@@ -52,10 +52,10 @@ Cq14 q14 0 20f
 Cload15 q15 0 1.42f
 Cq15 q15 0 20f
 
-* Integrate with gear. The pattern and active decks cap the step at 0.2 ns,
-* because the trapezoidal rule, and gear with longer steps, let Newton flip
-* held cells with every wordline low. The wake deck caps it at 1 ns, since
-* its clock stops in power-down, and counts every cell change. rshunt puts
-* 0.1 pS on every node, because the collapsed domain's operating point is
-* singular at ss_cold without it (at most 2 nA in all).
+* Integrate with gear under a 0.2 ns step cap. The trapezoidal rule, and
+* gear with longer steps, let Newton flip held cells with every wordline
+* low, and a 1 ns cap stopped wake runs with 'timestep too small' after a
+* long step across an edge. rshunt puts 0.1 pS on every node, because the
+* collapsed domain's operating point is singular at ss_cold without it (at
+* most 2 nA in all).
 .options method=gear reltol=1e-3 rshunt=1e13 klu

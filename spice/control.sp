@@ -112,13 +112,16 @@ XNG4 ng3 end_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ two in series, latch the st
 * tap_write the write end. SAE fires at 165 to 205 mV of split at ss_cold,
 * where the split is least, and a read ends one minimum stage after STROBE,
 * so the low bitline swings less and VPRE has less to recover. STROBE then
-* waits about 0.9 ns at ss_cold, because the extracted amplifier and the
-* data-out register's setup need it at that split. The write end moved out
+* waits about 0.85 ns at ss_cold, because the extracted amplifier and the
+* data-out register's setup need it at that split. It takes two stages,
+* because three whole-macro runs with one stage at L = 2.4 um stopped with
+* 'timestep too small' just as that stage switched. The write end moved out
 * by a stage of its own, because an earlier SAE shortens every later tap.
 Xtap_wl go tap_wl VDDP VDD VSS control_delay length=0.13u
 Xtap_sae1 tap_wl sae_mid VDDP VDD VSS control_delay length=0.5u
 Xtap_sae2 sae_mid tap_sae VDDP VDD VSS control_delay length=0.5u
-Xtap_strobe tap_sae tap_strobe VDDP VDD VSS control_delay length=2.4u
+Xtap_strobe1 tap_sae strobe_mid VDDP VDD VSS control_delay length=1.2u
+Xtap_strobe2 strobe_mid tap_strobe VDDP VDD VSS control_delay length=1.2u
 Xtap_read tap_strobe tap_read VDDP VDD VSS control_delay length=0.13u
 Xtap_write tap_read tap_write VDDP VDD VSS control_delay length=0.5u
 
