@@ -4,7 +4,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## Bitcell and array
 
-- **Cell leakage too high for the power-down row.** The first sizing leaked 5.2 nA a cell at ff_hot, and the resized cell (pull-up 0.15/0.13, pull-down 0.5/0.13, access 0.2/0.13) still leaks 4.19 nA, so 256 cells take 1.07 uA against the whole 1.0 uA limit. Minimum devices still leak 3.4 to 3.6 nA a cell. Not fixed yet. The measured levers are a pull-up at L = 0.2 um (0.6 nA a cell less) and a raised array VSS in power-down (2.68 nA a cell at 0.3 V). pd_current stays open in signoff/pending.
+- **Cell leakage too high for the power-down row.** The first sizing leaked 5.2 nA a cell at ff_hot, and the resized cell (pull-up 0.15/0.13, pull-down 0.5/0.13, access 0.2/0.13) still leaks 4.19 nA, so 256 cells take 1.07 uA against the whole 1.0 uA limit. Minimum devices still leak 3.4 to 3.6 nA a cell. The cells' pull-down sources now sit on an array source line, VSSA, which a footer holds at VSS in operation and a clamp holds between 0.25 and 0.35 V in power-down (Power-down revision, below).
 - **Butterfly benches lost the half-cell.** signoff pulls a cell's file into a run only when the deck places that cell, so a deck that placed only `bitcell_half` failed with an unknown subcircuit. The butterfly decks place one whole bitcell as well.
 - **ngspice dropped a `let` vector after the first DC sweep** changed the current plot. The sweep limit is kept in a shell variable.
 
@@ -36,6 +36,20 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **delta too large.** 270 mV at tt left 3 mV of tail headroom at fs_hot. A 19 kOhm rppd gives 186 to 248 mV.
 - **The rail is lower than planned.** The plan's window put VPRE near 0.82 V at ss_cold. In this kit the rail runs from 0.57 V (fs_hot) to 0.83 V (ff_hot), which is what the precharge and the bitcell see.
 - **The reference net delayed the wake (DR-13).** In power-down the IREF switch clamped the pin to VSS, so at release 10 uA first had to recharge the net outside the macro, and with 200 fF on it VBN was late. The reference is now steered into a copy of the VBN diode in power-down, so the pin stays at its operating level, and every bench that feeds IREF puts 200 fF on the net.
+
+## Power-down revision
+
+- **A bare diode clamp did not hold VSSA's window.** A diode-connected 0.5/0.13 um NMOS set VSSA between 234 and 310 mV, under 250 mV at tt and fs_hot, with sf_hot and fs_hot 80 mV apart. A PMOS diode in parallel, in its own n-well on VSSA, cancels the two skews, and a stack of four minimum NMOS with their gates on VSSA centres the level (vssa bench, schematic).
+- **A longer NMOS leaks more in this kit.** A single clamp NMOS at L = 0.2 or 0.3 um has a lower threshold and pulled VSSA to 170 to 200 mV. Stacks of minimum-length devices are used instead, in the clamp and in the delay stages of pd_control that are off in power-down.
+- **The footer's off current is part of the clamp's sink.** The first 48 um footer passed 89 nA at 0.3 V at ff_hot. It is 32 um, which still drops under 18 mV at 0.6 mA, and the clamp was tuned with it in place.
+- **The state presets pulled VSSA to VSS.** Setting each cell's low node to 0 by .ic held VSSA at VSS in the operating point, so the wake bench never started from the settled level. Only the high node is set now.
+- **Cells in the vssa bench were metastable.** Nodesets inside subcircuits left the 256 cells metastable at tt, ss_cold and sf_hot (VSSA 460 to 640 mV). An .ic on each high node fixes it, and the settled level is read from the transient's operating point.
+- **pd_control did not converge in the vssa deck.** Sparse ran for over 10 minutes and KLU found VSSA at 851 mV, so that deck drives the footer gate from a source with pd_control's edge. In the whole macro at ss_cold VSSA was within 10 mV of VSS 0.98 ns after release.
+- **gmin stepping in cell_mc lost the nodesets.** With the bias block in the deck every operating point stepped gmin, which left read cells metastable (read current 0) and flipped a write cell in 2 or 3 of 30 samples. The deck powers the bias block down once its rail is read and reads the cell from a preset state over a 1 ns transient.
+- **The precharge inverter leaked in power-down.** XPINV was off at the full VDS, 4.9 nA at ff_hot in each of 16 columns. It is 0.8/0.2 um.
+- **The sequencer behind the main header would wake late (DR-17).** It has a 4 um header of its own, L = 0.2 um, switched straight from not PD, and its reset is released from a delayed copy of that enable. At ss_cold, with PD released 1 ns before an edge, its supply reaches 0.9 V 0.6 ns after release, the reset releases 0.58 ns before the gated clock's edge, and READY rises on the first edge. READY is isolated from the collapsed sequencer by a gate cut by not PD.
+- **A long pull-up lost read margin at the real rail.** With the bitlines at the bias block's VPRE (0.570 V at fs_hot), the access device pulls the node holding 1 toward the rail, and a pull-up at L = 0.25 um could not hold it under mismatch: cell_rnm_mismatch 38.9 mV at fs_hot against 100. At L = 0.13 um it is 124.5 mV. The shorter pull-up leaks more, which raised VSSA at ff_hot from 330 to 360 mV, above the window, so the clamp's PMOS diode went from L = 1 um to 0.5 um (255 mV at tt to 344 mV at ff_hot), and a short power-down run of the macro at ff_hot drew 0.91 uA with the clock running.
+- **The planted bitcell fault escaped at the real rail.** With the pull-up at L = 0.13 um and the bitlines at VPRE, a pull-down drawn at the access width (cell ratio 1) still gave 157.7 mV of read noise margin at fs_hot, because the node holding 1, not the pull-down, sets the margin at that rail. The planted fault now draws the access device at the pull-down's width instead, which gives 113 mV at fs_hot against 150.
 
 ## Column layout
 
