@@ -2,13 +2,13 @@
 
 flowsense is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2 at 1.2 V, meant as the scratchpad of a small processor or accelerator tile. Its array is 256 6T cells under ordinary logic rules. A static current-mirror sense amplifier, sized for offset, reads each column against a precharge rail that a replica of the amplifier's own load branch sets from the 10 uA reference, so the input pair stays saturated at every corner. A power-down mode collapses the periphery and keeps the data, and a wake-up sequencer synthesised onto the kit's standard cells tells the host when the macro is ready again.
 
-Every analog block is hand-written SPICE on sg13_lv devices and is simulated from its transistors. This is the first cut: every block exists and the whole macro runs, but no block has been polished or drawn yet.
+Every analog block is hand-written SPICE on sg13_lv devices and is simulated from its transistors. The column (16 cells, precharge, write driver and sense amplifier) is drawn by scripts/draw_column.py and passes the kit's KLayout DRC and signoff's LVS, and every bench that places a column simulates its extracted netlist. The other blocks are simulated from their schematics with estimated wire loads.
 
 ## Block diagram
 
 ```
                always-on VDD                            gated VDDP (behind the header)
- PD ─────────► pd_control ──► header, VDDP clamp, HOLD ──────────────────────────────┐
+ PD ─────────► pd_control ──► header, VDDP clamp, HOLD, VSSA footer ─────────────────┐
  WAKE[1:0] ──► wake_sequencer ──► READY                                              │
  CLK, CE, WE ► control ── PRE_B, WLEN, WSEL, SAE, STROBE, DCLK ──┐                   │
  A[3:0], BE        └──► row_decoder ── WL[15:0] ──► column ×16 ──┴──► io ×16 ──► Q[15:0]
@@ -18,16 +18,17 @@ Every analog block is hand-written SPICE on sg13_lv devices and is simulated fro
 
 | Block | File | Contents |
 |---|---|---|
-| bitcell | spice/bitcell.sp | 6T cell from two half-cells, on VDD |
+| bitcell | spice/bitcell.sp | 6T cell from two half-cells, on VDD, pull-down sources on the array source line VSSA |
 | precharge | spice/precharge.sp | transmission gates to VPRE, PMOS equaliser, PMOS holders to VDD |
 | write_driver | spice/write_driver.sp | NMOS stacks, column select in series with the data |
 | sense_amp | spice/sense_amp.sp | NMOS pair, PMOS mirror load, switched tail, inverter tripping at the mirror's balance level |
-| column | spice/column.sp | 16 bitcells, precharge, write driver, sense amplifier |
+| column | spice/column.sp, scripts/draw_column.py | 16 bitcells, precharge, write driver, sense amplifier; drawn, 5.39 by 83.8 um |
+| array_source | spice/array_source.sp | VSSA footer, on in operation, and the clamp that holds VSSA at 0.25 to 0.35 V in power-down |
 | row_decoder | spice/row_decoder.sp | two 2-to-4 predecoders, 16 NAND drivers, a clamp on every wordline |
 | control | spice/control.sp | clock buffer, input registers, one delay line with its WL, SAE, STROBE and write taps, PRE_B driver |
 | io | spice/io.sp | data-in register, data-out register loaded at STROBE, Q isolation gate |
-| bias | spice/bias.sp | IREF switch and clamps, tail mirror, rail replica, class-AB rail regulator, MIM decoupling |
-| pd_control | spice/pd_control.sp | header and VDDP clamp with break-before-make, HOLD latch, sequencer clock gate |
+| bias | spice/bias.sp | IREF switch, a dummy diode that keeps IREF at its level in power-down, tail mirror, rail replica, class-AB rail regulator, MIM decoupling |
+| pd_control | spice/pd_control.sp | header and VDDP clamp with break-before-make, HOLD latch, sequencer clock gate, the sequencer's own header and READY isolation, the footer's gate drive |
 | wake_sequencer | rtl/wake_sequencer.sv | READY counter, three flip-flops, synthesised onto sg13g2_stdcell |
 | flowsense | spice/flowsense.sp | top level with the estimated wire loads, written by scripts/make_top.py |
 
@@ -101,7 +102,7 @@ To install what the checks use and pass every test:
 
     bash .ci/run
 
-`make check` runs the measurement tests with pytest, then `signoff run` on every configuration in signoff/, and prints signoff/pending. To run one bench at one corner while you work:
+`make check` draws the column (`make layout`, into build/column.gds, with the picture doc/column_layout.png from `make doc/column_layout.png`), runs the measurement tests with pytest, then `signoff run` on every configuration in signoff/ (signoff/column.toml for the drawn column, signoff/flowsense.toml for the macro), and prints signoff/pending. `make crossings` runs each block's shortest bench at the corner crossings outside CI and writes doc/crossings.md. To run one bench at one corner while you work:
 
     signoff sim signoff/flowsense.toml pattern --corner tt
 
@@ -111,18 +112,20 @@ To install what the checks use and pass every test:
 |---|---|---|
 | pattern | benches/pattern.sp, whole macro | bits_ok, access_ns, split_mv, split_strobe_mv, q_glitches, extra_bits_ok, vpre_step_mv, rail_error_mv, wl_off_mv, unwritten_changes |
 | active | benches/active.sp, whole macro | idd_ma |
-| wake | benches/wake.sp, whole macro | wake_ns, bits_kept, pd_ua, current of each domain, VDDP at release, VBN, R and VPRE - R at the first SAE |
-| offset | benches/offset.sp, column | offset_mv |
-| sa_bias | benches/sa_bias.sp, sense_amp and bias | rail_margin_mv, pair_sat_mv, tail_headroom_mv, cm_error_mv |
-| butterfly | benches/butterfly.sp, bitcell | rnm_mv |
-| cell_mc | benches/cell_mc.sp, bitcell under mismatch | read_ua, write_margin_mv, rnm_mv |
+| wake | benches/wake.sp, whole macro | wake_ns, bits_kept, pd_ua with the array's, the header's and the sequencer's share, VSSA and VDDP at each release, VBN, R and VPRE - R at the first SAE, cell_changes |
+| offset | benches/offset.sp, column with the bias block | offset_mv |
+| sa_bias | benches/sa_bias.sp, 16 sense amplifiers and the bias block behind the header | rail_margin_mv, pair_sat_mv, tail_headroom_mv, cm_error_mv, vddp_droop_mv |
+| butterfly | benches/butterfly.sp, bitcell at the bias block's rail | rnm_mv |
+| cell_mc | benches/cell_mc.sp, bitcell under mismatch, through the footer, at the bias block's rail | read_ua, write_margin_mv, rnm_mv |
 | rail_loop | benches/rail_loop.sp, bias | phase_margin_deg |
+| vssa | benches/vssa.sp, 256 cells with the footer and clamp | vssa_mv, hold_mv, foot_drop_mv, vssa_recovery_ns |
+| column_offset | benches/column_offset.sp, the extracted column alone (signoff/column.toml) | offset_mv |
 
-The whole-macro benches drive every input pin through 1 kOhm with 100 ps edges, changing 0.2 ns after each rising edge as a host's flip-flops would. Q0 is loaded by a kit flip-flop on a supply of its own, the other Q pins by that flip-flop's D-pin capacitance (1.42 fF in the kit's typical Liberty), every pin by 20 fF of wire, and IREF comes from a current source with 10 MOhm of output resistance on its own supply, so the macro's supply current excludes the bench reference. Access time, bitline split, pattern correctness, wake time and the read noise margin are measured by the Python in measure/ from the waveforms that the decks write. Its tests in tests/ run on known waveforms in tests/cases/, written by tests/cases/make_cases.py. A read is judged on Q from its sample, 9 ns after the read edge, through the next rising edge, where the Q-load flip-flop captures it. A bit that is not valid over that whole stretch counts as wrong and sets the access figure to the 10 ns cycle, so read_access fails with it. rail_error_mv is the largest difference between VPRE and the bias block's reference R at the rising edge of any read cycle. The read noise margin splits the butterfly's two lobes where the transfer curves cross between them, which for an asymmetric cell lies away from Q = QB. A record that stops before the end of its bench's plan, a transfer-curve sweep that does not run from 0 to the corner's VDD, and a file that is not text each end in a measurement error, so the rows that rest on them fail.
+The whole-macro benches drive every input pin through 1 kOhm with 100 ps edges, changing 0.2 ns after each rising edge as a host's flip-flops would. Q0 is loaded by a kit flip-flop on a supply of its own, the other Q pins by that flip-flop's D-pin capacitance (1.42 fF in the kit's typical Liberty), every pin by 20 fF of wire, and IREF comes from a current source with 10 MOhm of output resistance and 200 fF of net on its own supply, so the macro's supply current excludes the bench reference. Every other bench that feeds IREF carries the same 200 fF. The wake bench starts in power-down from its operating point with its words preset on the cells. The host stops the clock from 20 ns after each power-down entry until 250 ns before release, so the supply current is averaged over the last 200 ns with a running clock. Access time, bitline split, pattern correctness, wake time and the read noise margin are measured by the Python in measure/ from the waveforms that the decks write. Its tests in tests/ run on known waveforms in tests/cases/, written by tests/cases/make_cases.py. A read is judged on Q from its sample, 9 ns after the read edge, through the next rising edge, where the Q-load flip-flop captures it. A bit that is not valid over that whole stretch counts as wrong and sets the access figure to the 10 ns cycle, so read_access fails with it. rail_error_mv is the largest difference between VPRE and the bias block's reference R at the rising edge of any read cycle. The read noise margin splits the butterfly's two lobes where the transfer curves cross between them, which for an asymmetric cell lies away from Q = QB. A record that stops before the end of its bench's plan, a transfer-curve sweep that does not run from 0 to the corner's VDD, and a file that is not text each end in a measurement error, so the rows that rest on them fail.
 
-The three whole-macro decks share benches/macro_harness.inc, which holds the supplies, the reference, the macro, the Q loads and the solver options. They integrate with gear under a 0.2 ns step cap, with reltol = 1e-3, KLU and 0.1 pS from every node to ground (rshunt = 1e13, at most 2 nA of supply current in all). Longer steps, and the trapezoidal rule, let the simulator flip cells that nothing drives. The cells and the Q-load flip-flop get their state by .ic from benches/stim/, so that the operating point, taken in power-down, leaves no storage node metastable. The pattern bench saves every cell's Q node and fails a run in which a cell changes state outside a write to its word. A run can still stop with 'timestep too small' when Newton fails on the whole solution at every step size, most likely on a NaN from a device evaluation, which any change of a deck can cause or cure (the design notes give the analysis), and signoff then fails its rows. The wake bench starts in power-down from its operating point with its words preset on the cells, so each of its two power-downs lasts 1 us and no write precedes them.
+The three whole-macro decks share benches/macro_harness.inc, which holds the supplies, the reference, the macro, the Q loads and the solver options. They integrate with gear under a 0.2 ns step cap, with reltol = 1e-3, KLU and 0.1 pS from every node to ground (rshunt = 1e13, at most 2 nA of supply current in all). Longer steps, and the trapezoidal rule, let the simulator flip cells that nothing drives, and a 1 ns cap in the wake deck stopped runs. The cells and the Q-load flip-flop get their state by .ic from benches/stim/, so that the operating point, taken in power-down, leaves no storage node metastable. The pattern and wake benches save every cell's Q node, and fail a run in which a cell changes state outside a write to its word (the wake bench writes none). A run can still stop with 'timestep too small' when Newton fails on the whole solution at every step size, which any change of a deck can cause or cure (the design notes give the analysis), and signoff then fails its rows.
 
-The wordline, bitline and control wires are estimated as plain capacitors on the ports of each block at the level above it (scripts/make_top.py lists the values). Designed capacitors and resistors are the kit's cap_cmim and rppd.
+The drawn column replaces its estimated bitline and wordline wire loads with its extracted capacitance. The control, decoder and bias wires are still estimated as plain capacitors on the ports of each block at the level above it (scripts/make_top.py lists the values). Designed capacitors and resistors are the kit's cap_cmim and rppd.
 
 ## Simulation time
 
