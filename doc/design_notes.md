@@ -84,3 +84,4 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **sa_bias's operating point failed at sf_cold** (1.08 V, -40 C, a crossing) with the header in the deck, at node xpdc.pd_b. A .nodeset with the header on lets it converge.
 - **The wake bench's step could not grow while the clock ran.** With a 20 ns cap the step in power-down averaged 0.29 ns, held down by the clock's edges, and the run at ss_cold stopped at 1033.7 ns with 'timestep too small'. The host now stops the clock from 20 ns after entry to 250 ns before release, so pd_ua is still averaged with a running clock, and the wake deck's cap is 1 ns. At tt, on a loaded machine, that run took 718 s of CPU against 1055 s with the 0.2 ns cap, and no cell changed state in either. The wake bench now saves every cell and fails a run in which any cell changes state.
 - **A 1 ns cap does not speed the pattern bench.** At tt it used 1037 s of CPU up to 690 ns, as much as the 0.2 ns cap, because the step is held by the accesses themselves, and at ss_cold it stopped at 41.8 ns. The pattern and active decks keep the 0.2 ns cap.
+- **Whole-macro runs stopped again after the power-down revision and the sense timing.** The first `signoff run` with every change of this step (commit 0f12831 and its successors, wake deck at a 1 ns cap) stopped five of its eleven whole-macro runs with 'timestep too small': the wake runs at tt (1028.8 ns), ss_cold (1021.4 ns) and ff_hot (2238.3 ns) and the pattern runs at ff_hot (246.4 ns) and sf_hot (367.3 ns). The stops were deterministic: abstol, vntol and gmin left the wake run at tt stopping at exactly 1028.8 ns, and a copy with the schematic column stopped at 1049 ns. A saved-everything run up to the stop showed no NaN and no node out of range, only a 0.46 ns step across a 0.5 V edge just before it. The wake deck went back to the 0.2 ns cap (tt and ss_cold then ran to the end), and the single STROBE stage at L = 2.4 um, which was switching at three of the stops, became two stages at 1.2 um (pattern at sf_hot and ff_hot then ran to the end). The next CI run (commit 9c661cd) stopped the pattern runs at ss_cold and sf_hot at the same write, 447.13 and 447.09 ns; with a 0.15 ns cap both ran past it, and so did sf_hot with reltol = 5e-4. The pattern deck now caps the step at 0.15 ns.
