@@ -34,25 +34,25 @@ Every analog block is hand-written SPICE on sg13_lv devices and is simulated fro
 
 ## Results
 
-Every figure below comes from simulating the schematic (no layout is drawn yet), in the `signoff run signoff/flowsense.toml` of `bash .ci/run` on a clean clone of commit ae0620c on 2026-12-26, which gave the same figures as the run of commit 9771f3d. Each row gives the worst corner of the five; a row with samples uses 30 fixed-seed mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off. This run ended in `SIGNOFF OPEN`: every whole-macro run reached its end at every corner, and every row that failed is listed in signoff/pending.
+Every figure below comes from the `signoff run signoff/flowsense.toml` of `bash .ci/run` on a clean clone of commit adc578b on 2026-12-26, alone on the 8-core design machine. The column is simulated from its extracted layout (capacitance only) wherever a bench places it, and every other block from its schematic, so signoff labels the macro's rows as schematic figures. Each row gives the worst corner of the five, and a row with samples uses 30 fixed-seed mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off. This run ended in `SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the column: every whole-macro run reached its end at every corner, and every row that failed is listed in signoff/pending.
 
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
 | function_tt | at least 512 bits | 512 bits | tt | met |
 | pattern | at least 512 bits | 512 bits at every corner | all | met |
-| read_access | at most 4 ns | 2.83 ns | ss_cold | met |
-| bl_split (at SAE) | at least 80 mV | 441 mV | ss_cold | met |
-| offset_sigma | at most 8 mV | 3.92 mV | tt | met |
-| offset_sigma_stretch | at most 5 mV | 3.92 mV | tt | met |
-| rail_margin | at least 50 mV | 95.5 mV | sf_hot | met |
-| pair_saturation | at least 0 mV | 69.6 mV | ss_cold | met |
-| tail_headroom | at least 0 mV | 43.1 mV | fs_hot | met |
-| cm_rejection | at most 10 mV | 0.28 mV | sf_hot | met |
-| rnm | at least 150 mV | 210 mV | fs_hot | met |
-| wake_time | at most 20 ns | 17.3 ns | sf_hot | met |
+| read_access | at most 4 ns | 2.64 ns (1.51 ns at ff_hot, 1.80 ns at tt) | ss_cold | met |
+| bl_split (at SAE) | at least 80 mV | 156 mV | ss_cold | met |
+| offset_sigma (column extracted, bias schematic) | at most 8 mV | 3.18 mV | tt | met |
+| offset_sigma_stretch | at most 5 mV | 3.18 mV | tt | met |
+| rail_margin | at least 50 mV | 86.9 mV | fs_hot | met |
+| pair_saturation (with all 16 tails switching behind the header) | at least 0 mV | 67.1 mV | ss_cold | met |
+| tail_headroom (at the header's rail) | at least 0 mV | 22.3 mV | fs_hot | met |
+| cm_rejection | at most 10 mV | 0.29 mV | sf_hot | met |
+| rnm (bitlines at the bias block's VPRE) | at least 150 mV | 201 mV | fs_hot | met |
+| wake_time (200 fF on IREF) | at most 20 ns | 17.1 ns | ss_cold | met |
 | wake_retention | at least 512 bits | 512 bits at every corner | all | met |
-| pd_current | at most 1.0 uA | 2.02 uA | ff_hot | missed, open |
-| active_current | at most 1.5 mA | 0.481 mA | tt | met |
+| pd_current | at most 1.0 uA | 0.889 uA | ff_hot | met |
+| active_current | at most 1.5 mA | 0.520 mA | tt | met |
 | rail_stability | at least 50 degrees | 59.3 degrees | ss_cold | met |
 | model_agreement, model_pfail | | model not built | | open |
 | logic_checks, logic_failures, logic_reset | | sequencer bench not built | | open |
@@ -63,13 +63,24 @@ The project adds rows of its own for findings of the design review:
 | Row | Limit | Worst figure | At | Status |
 |---|---|---|---|---|
 | q_glitches (a word read twice more) | at most 0 | 0 | all | met |
-| unaddressed_wordline | at most 300 mV | 5.0 mV | ff_hot | met |
+| unaddressed_wordline | at most 300 mV | 22.3 mV | ff_hot | met |
 | unwritten_cells (cell changes outside a write to their word) | at most 0 | 0 | all | met |
+| wake_cells (cell changes in the wake bench) | at most 0 | 0 | all | met |
 | extra_reads (read at once after an all-column write) | at least 48 bits | 48 bits | all | met |
-| rail_recovery (VPRE step after an all-column write) | at most 10 mV | 7.0 mV | ss_cold | met |
-| cell_read_current (mean less 3 sigma) | at least 12 uA | 21.4 uA | ss_cold | met |
-| cell_write_margin (mean less 3 sigma) | at least 50 mV | 172 mV | ss_cold | met |
-| cell_rnm_mismatch (mean less 3 sigma) | at least 100 mV | 176 mV | fs_hot | met |
+| rail_recovery (VPRE - R at every read edge) | at most 10 mV | 14.5 mV (12.6 at sf_hot, 7.4 at ss_cold) | fs_hot | missed, open |
+| cell_read_current (mean less 3 sigma) | at least 12 uA | 20.0 uA | ss_cold | met |
+| cell_write_margin (mean less 3 sigma) | at least 50 mV | 168 mV | ss_cold | met |
+| cell_rnm_mismatch (mean less 3 sigma) | at least 100 mV | 125 mV | fs_hot | met |
+| vssa_window (settled VSSA in power-down) | 250 to 350 mV | 255 to 344 mV | tt, ff_hot | met |
+| hold_margin (at the settled VSSA) | at least 100 mV | 306 mV | sf_hot | met |
+| footer_drop (0.6 mA) | at most 20 mV | 17.6 mV | sf_hot | met |
+| vssa_recovery | at most 1 ns | 0.12 ns | sf_hot | met |
+
+In power-down at ff_hot the wake bench splits the 0.889 uA as 0.413 uA into the array's footer and clamp, 0.069 uA through the header and 0.007 uA into the sequencer's own header, and VSSA is 344 mV at release. The wake bench reads every word back after each 1 us power-down, with the wake in 16.1 to 17.1 ns after a release just after CLK falls and 12.4 to 13.4 ns after a release 1 ns before a rising edge (schematic, extracted column).
+
+The column alone (signoff/column.toml, extracted) passes the kit's KLayout DRC with no error and signoff's LVS (124 devices and 31 ports), and its offset sigma from 30 fixed-seed samples is 3.6 to 3.8 mV at the five corners. The two planted faults are caught: the bitcell's access device drawn at the pull-down's width fails rnm, and a missing via on the sense amplifier's D node fails the column's LVS.
+
+![Column layout](doc/column_layout.png)
 
 ## Ports
 
@@ -143,11 +154,12 @@ Each whole-macro run is one ngspice thread of about 3,300 PSP transistors, and e
 | wake run at each corner, starting in power-down with its data preset | gear, 0.2 ns step cap, rshunt = 1e13 | 20.5 to 21.7 min |
 | whole CI on a clean clone, commit 9771f3d, with three other runs sharing the cores for its first 35 minutes | 8 cores, 207 CPU-minutes | 45 min |
 | whole CI on a clean clone, commit ae0620c, alone on the machine | 8 cores, 210 CPU-minutes | 38.5 min |
+| whole CI on a clean clone, commit adc578b, alone on the machine, column extracted | 8 cores, 194 CPU-minutes | 33.6 min |
 
-In the CI run of commit ae0620c the pattern runs took 16.5 to 20.2 minutes, the wake runs 21.3 to 23.4 minutes and the active run 6.0 minutes, eleven runs of 208 minutes in all.
+In the CI run of commit adc578b the pattern runs took 15.4 to 18.5 minutes, the wake runs 17.2 to 18.6 minutes and the active run 5.5 minutes, eleven runs of 178.5 minutes in all, and every run of `signoff run` on both configurations summed to 194 minutes. The pattern deck caps the step at 0.15 ns and the wake and active decks at 0.2 ns, and the wake bench's host clock stops in the middle of each power-down.
 
-The architecture's compute budget is not met yet. A whole-macro run must stay under 12 minutes on one core (the per-run lines are 14 minutes for pattern and 11 for wake), the whole CI under 200 CPU-minutes and under 35 minutes on 8 cores, and the last run took 210 CPU-minutes and 38.5 minutes. The rows compute_budget and dr12_run_budget in signoff/pending keep both open, and the design notes hold the attempts made on the solver settings.
+Against the architecture's compute budget, the sum (194 against 200 CPU-minutes), the longest run (18.6 against 25 minutes) and the whole CI (33.6 against 35 minutes on 8 cores) are met. The per-run lines of 14 minutes for a pattern run and 11 for a wake run, and the 12-minute line of DR-12, are missed. The rows compute_budget and dr12_run_budget in signoff/pending keep them open, and the design notes hold the attempts.
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason, and CI prints that list. The read-path model, the sequencer's own bench, reset test and OpenROAD flow, the column's layout, the planted faults, the layout-rule script and the datasheet come in later steps. Design failures met so far, with their causes and fixes, are kept in the design notes, and the review of the plan is the design review table, both under doc/.
+Everything that is not met or not built yet is listed in signoff/pending with its reason, and CI prints that list. The rail does not recover within 10 mV of R by the next read edge after back-to-back reads at fs_hot and sf_hot. The read-path model, the sequencer's own bench, reset test and OpenROAD flow, the fault that must move a model figure, the logic fault, the layout-rule script and the datasheet come in later steps. Design failures met so far, with their causes and fixes, are kept in the design notes, the review of the plan and of the first cut is the design review table, and the block benches at the corner crossings are in doc/crossings.md, all under doc/.
