@@ -100,7 +100,7 @@ Findings DR-1 to DR-12 come from the review of the plan, made from the requireme
    * - DR-14
      - SAE fired at 422 to 749 mV of split and the wordline stayed on well after STROBE, so every read took about 0.46 pC from VPRE and the rail sat 43 to 64 mV low at read edges at ss_cold. rail_recovery compared two already-sagged levels.
      - medium
-     - The two WL-to-SAE delay stages are shortened so that SAE fires at about 150 mV of split at ss_cold, and a read ends one minimum stage after STROBE. STROBE waits longer after SAE so that the smaller split resolves before the data-out register loads. The pattern bench saves R and VDDP.
+     - The two WL-to-SAE delay stages are shortened so that SAE fires at 156 mV of split at ss_cold (it was 441 mV), and a read ends one minimum stage after STROBE. STROBE waits longer after SAE so that the smaller split resolves before the data-out register loads. The pattern bench saves R and VDDP.
      - The pattern bench at every corner: rail_error_mv, the largest VPRE minus R at any read edge, against the project row rail_recovery (10 mV), beside split_mv and access_ns.
    * - DR-15
      - The butterfly and cell_mc benches held the bitlines at 0.72 VDD, 0.778 V at fs_hot, where the bias block makes 0.570 V.
@@ -115,7 +115,7 @@ Findings DR-1 to DR-12 come from the review of the plan, made from the requireme
    * - DR-17
      - A sequencer behind the main header released its reset only once VDDP was up, 1.5 to 1.8 ns after a late release at ss_cold, so READY rose one edge late.
      - high
-     - The sequencer stays on VDD, so its reset follows PD directly.
+     - The sequencer has a 4 um header of its own, switched straight from not PD outside the break-before-make, and its reset is released from a delayed copy of that enable. READY is isolated from the collapsed sequencer.
      - The wake bench's late release, PD falling 1 ns before a rising edge, at every corner (wake2_ns inside wake_time).
    * - DR-18
      - VSSA carries about 0.7 pF and picoamperes at ss_cold, so a 1 us power-down never shows the clamp's settled level, and a 0.2 V low end of the window lets the array exceed its budget at ff_hot.
@@ -130,7 +130,7 @@ Findings DR-1 to DR-12 come from the review of the plan, made from the requireme
    * - DR-20
      - The measured run times did not fit the compute budget, sixteen Q-load flip-flops cost about 11 % of each whole-macro run, and the wake bench spent 16 write cycles before its first power-down.
      - medium
-     - One kit flip-flop loads Q0 and its D-pin capacitance the other fifteen pins. The wake bench starts in power-down from its operating point with the data preset, and both power-downs last 1 us. A step that grows through power-down is not built, because ngspice's step cap is one figure for the whole run.
+     - One kit flip-flop loads Q0 and its D-pin capacitance the other fifteen pins. The wake bench starts in power-down from its operating point with the data preset, and both power-downs last 1 us. The wake bench's host clock stops in the middle of each power-down, so no edge holds the step there, but the step keeps its 0.2 ns cap, because a 1 ns cap stopped wake runs.
      - Every whole-macro run's time in the README, from the CI run. Covered now for the times; the budget lines stay in signoff/pending while they are missed.
    * - DR-21
      - The trapezoidal rule flipped held cells in one 0.2 ns step, the operating point failed at ss_cold and left every cell metastable elsewhere, and gear stopped runs with 'timestep too small' at node clk.
