@@ -50,6 +50,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The sequencer behind the main header would wake late (DR-17).** It has a 4 um header of its own, L = 0.2 um, switched straight from not PD, and its reset is released from a delayed copy of that enable. At ss_cold, with PD released 1 ns before an edge, its supply reaches 0.9 V 0.6 ns after release, the reset releases 0.58 ns before the gated clock's edge, and READY rises on the first edge. READY is isolated from the collapsed sequencer by a gate cut by not PD.
 - **A long pull-up lost read margin at the real rail.** With the bitlines at the bias block's VPRE (0.570 V at fs_hot), the access device pulls the node holding 1 toward the rail, and a pull-up at L = 0.25 um could not hold it under mismatch: cell_rnm_mismatch 38.9 mV at fs_hot against 100. At L = 0.13 um it is 124.5 mV. The shorter pull-up leaks more, which raised VSSA at ff_hot from 330 to 360 mV, above the window, so the clamp's PMOS diode went from L = 1 um to 0.5 um (255 mV at tt to 344 mV at ff_hot), and a short power-down run of the macro at ff_hot drew 0.91 uA with the clock running.
 - **The planted bitcell fault escaped at the real rail.** With the pull-up at L = 0.13 um and the bitlines at VPRE, a pull-down drawn at the access width (cell ratio 1) still gave 157.7 mV of read noise margin at fs_hot, because the node holding 1, not the pull-down, sets the margin at that rail. The planted fault now draws the access device at the pull-down's width instead, which gives 113 mV at fs_hot against 150.
+- **VSSA below its window at a crossing.** At sf_cold (slow NMOS, fast PMOS, 1.08 V, -40 C) the settled VSSA is 233 mV against the window's 250 mV (make crossings, commit d6f98ac, schematic). The fast PMOS diode takes more of the cells' leakage than at sf_hot, where the level is 311 mV. Not mended yet; it is listed in signoff/pending.
 
 ## Column layout
 
