@@ -162,4 +162,4 @@ Against the architecture's compute budget, the sum (194 against 200 CPU-minutes)
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason, and CI prints that list. The rail does not recover within 10 mV of R by the next read edge after back-to-back reads at fs_hot and sf_hot. The read-path model, the sequencer's own bench, reset test and OpenROAD flow, the fault that must move a model figure, the logic fault, the layout-rule script and the datasheet come in later steps. Design failures met so far, with their causes and fixes, are kept in the design notes, the review of the plan and of the first cut is the design review table, and the block benches at the corner crossings are in doc/crossings.md, all under doc/.
+Everything that is not met or not built yet is listed in signoff/pending with its reason, and CI prints that list. The rail does not recover within 10 mV of R by the next read edge after back-to-back reads at fs_hot and sf_hot, and at the sf_cold crossing the settled VSSA sits at 233 mV, under its 250 mV window. The read-path model, the sequencer's own bench, reset test and OpenROAD flow, the fault that must move a model figure, the logic fault, the layout-rule script and the datasheet come in later steps. Design failures met so far, with their causes and fixes, are kept in the design notes, the review of the plan and of the first cut is the design review table, and the block benches at the corner crossings are in doc/crossings.md, all under doc/.
