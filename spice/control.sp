@@ -109,7 +109,7 @@ XNG4 ng3 end_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ two in series, latch the st
 * Time the access from one delay line. Each tap is set by the channel length
 * of its own stage: tap_wl sets WLEN, the two tap_sae stages the WL-to-SAE
 * time, tap_strobe SAE to STROBE, tap_read the read end after STROBE and
-* tap_write the write end. SAE fires at 165 to 205 mV of split at ss_cold,
+* tap_write the write end. SAE fires at 156 mV of split or more at ss_cold,
 * where the split is least, and a read ends one minimum stage after STROBE,
 * so the low bitline swings less and VPRE has less to recover. STROBE then
 * waits about 0.85 ns at ss_cold, because the extracted amplifier and the

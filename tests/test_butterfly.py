@@ -23,18 +23,19 @@ def run(tmp_path, first, second):
     return butterfly.measure(str(tmp_path))
 
 
-def test_unequal_trips(tmp_path):
-    figures = run(tmp_path, "trip_0v40.txt", "trip_0v60.txt")
-    assert figures["rnm_lobe1_mv"] == pytest.approx(400, abs=3)
-    assert figures["rnm_lobe2_mv"] == pytest.approx(600, abs=3)
-    assert figures["rnm_mv"] == pytest.approx(400, abs=3)
-
-
-def test_unequal_trips_swapped(tmp_path):
-    figures = run(tmp_path, "trip_0v60.txt", "trip_0v40.txt")
-    assert figures["rnm_lobe1_mv"] == pytest.approx(600, abs=3)
-    assert figures["rnm_lobe2_mv"] == pytest.approx(400, abs=3)
-    assert figures["rnm_mv"] == pytest.approx(400, abs=3)
+# each pair in both orders, since the worst lobe is picked
+@pytest.mark.parametrize("first, second, lobe1, lobe2", [
+    ("trip_0v40.txt", "trip_0v60.txt", 400, 600),
+    ("trip_0v60.txt", "trip_0v40.txt", 600, 400),
+    # the smaller lobe's largest square lies across Q = QB
+    ("asymmetric_a.txt", "asymmetric_b.txt", 400, 242.9),
+    ("asymmetric_b.txt", "asymmetric_a.txt", 242.9, 400),
+])
+def test_lobes(tmp_path, first, second, lobe1, lobe2):
+    figures = run(tmp_path, first, second)
+    assert figures["rnm_lobe1_mv"] == pytest.approx(lobe1, abs=3)
+    assert figures["rnm_lobe2_mv"] == pytest.approx(lobe2, abs=3)
+    assert figures["rnm_mv"] == pytest.approx(min(lobe1, lobe2), abs=3)
 
 
 def test_near_equal_trips(tmp_path):
@@ -83,21 +84,6 @@ def test_missing_corner_supply_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD")
     with pytest.raises(MeasureError, match="SIGNOFF_VDD"):
         run(tmp_path, "trip_0v40.txt", "trip_0v60.txt")
-
-
-def test_asymmetric_cell_split_at_crossing(tmp_path):
-    # the smaller lobe's largest square lies across Q = QB
-    figures = run(tmp_path, "asymmetric_a.txt", "asymmetric_b.txt")
-    assert figures["rnm_lobe1_mv"] == pytest.approx(400, abs=3)
-    assert figures["rnm_lobe2_mv"] == pytest.approx(242.9, abs=3)
-    assert figures["rnm_mv"] == pytest.approx(242.9, abs=3)
-
-
-def test_asymmetric_cell_split_at_crossing_swapped(tmp_path):
-    figures = run(tmp_path, "asymmetric_b.txt", "asymmetric_a.txt")
-    assert figures["rnm_lobe1_mv"] == pytest.approx(242.9, abs=3)
-    assert figures["rnm_lobe2_mv"] == pytest.approx(400, abs=3)
-    assert figures["rnm_mv"] == pytest.approx(242.9, abs=3)
 
 
 @pytest.mark.parametrize("first, second", [("binary.txt", "trip_0v60.txt"), ("trip_0v60.txt", "binary.txt")])

@@ -24,14 +24,17 @@ def fake_run(tmp_path, bench, corner, stdout, exit_code, values=None):
             "exit": exit_code, "out": out}
 
 
+def parse(tmp_path, bench, corner, stdout, exit_code, values=None):
+    return crossings.parse_run(fake_run(tmp_path, bench, corner, stdout, exit_code, values), ROWS)
+
+
 # judged and unjudged figures
 def test_met_row_and_plain_figures(tmp_path):
     stdout = ("butterfly fs_cold: rnm_mv=240.32, rnm_lobe1_mv=240.32, rnm_lobe2_mv=251.1\n"
               "row rnm, met on the schematic: 240.324 mV (at least 150) at fs_cold\n"
               "Not a sign-off. Schematic of bitcell; runs in somewhere\n")
-    run = fake_run(tmp_path, "butterfly", "fs_cold", stdout, 0,
+    lines = parse(tmp_path, "butterfly", "fs_cold", stdout, 0,
                    ["rnm,fs_cold,240.324,mV,schematic"])
-    lines = crossings.parse_run(run, ROWS)
     assert lines[0] == ("rnm_mv", "240.3", "rnm: ≥ 150 mV", "met", "schematic")
     assert ("rnm_lobe2_mv", "251.1", "no row", "", "schematic") in lines
     assert len(lines) == 3
@@ -42,9 +45,8 @@ def test_missed_row(tmp_path):
     stdout = ("butterfly fs_hot: rnm_mv=95.5, rnm_lobe1_mv=95.5, rnm_lobe2_mv=97\n"
               "row rnm, not met on the schematic: 95.5 mV (at least 150) at fs_hot\n"
               "Not a sign-off. Schematic of bitcell; runs in somewhere\n")
-    run = fake_run(tmp_path, "butterfly", "fs_hot", stdout, 1,
+    lines = parse(tmp_path, "butterfly", "fs_hot", stdout, 1,
                    ["rnm,fs_hot,95.5,mV,schematic"])
-    lines = crossings.parse_run(run, ROWS)
     assert lines[0][3] == "not met on the schematic"
     assert lines[0][1] == "95.5"
 
@@ -54,8 +56,7 @@ def test_failed_run_is_written(tmp_path):
     stdout = ('butterfly ss_hot: ngspice: Error: RHS "v(x)" invalid; see run.log\n'
               "row rnm, not measured: 1 of 1 runs gave no value: at ss_hot, ngspice: Error\n"
               "Not a sign-off. Schematic of bitcell; runs in somewhere\n")
-    run = fake_run(tmp_path, "butterfly", "ss_hot", stdout, 1)
-    lines = crossings.parse_run(run, ROWS)
+    lines = parse(tmp_path, "butterfly", "ss_hot", stdout, 1)
     assert lines[0] == ("rnm_mv", "no value", "rnm: ≥ 150 mV", "not measured", "schematic")
     assert lines[-1][0] == "(run)" and lines[-1][3] == "not run"
 
@@ -75,9 +76,8 @@ def test_mismatch_row(tmp_path):
     stdout = ("offset ss_hot mismatch: offset=-0.0068..0.0081(sigma 0.00375), "
               "offset_mv=-6.8208..8.0562(sigma 3.75)\n"
               "row offset_sigma, met on the schematic: 3.75 mV (at most 8) at ss_hot, sigma of 30 samples\n")
-    run = fake_run(tmp_path, "offset", "ss_hot", stdout, 0,
+    lines = parse(tmp_path, "offset", "ss_hot", stdout, 0,
                    ['offset_sigma,"ss_hot, sigma of 30 samples",3.7519,mV,schematic'])
-    lines = crossings.parse_run(run, ROWS)
     assert lines[0] == ("offset_mv", "3.752 (sigma of 30 samples)",
                         "offset_sigma: ≤ 8 mV (sigma of 30)", "met", "schematic")
     assert ("offset", "-0.0068..0.0081(sigma 0.00375)", "no row", "", "unknown") in lines

@@ -35,11 +35,7 @@ def test_good_wake():
     assert figures["pd_ua"] == pytest.approx(0.4, abs=0.001)
     assert figures["pd_vddp_ua"] == pytest.approx(0.1, abs=0.001)
     assert figures["vbn1_mv"] == pytest.approx(450, abs=1)
-
-
-def test_power_down_domains():
     # the array and sequencer currents over the same window as pd_ua, and VSSA at each release
-    figures = run("good.txt")
     assert figures["pd_array_ua"] == pytest.approx(0.25, abs=0.001)
     assert figures["pd_sequencer_ua"] == pytest.approx(0.01, abs=0.001)
     assert figures["vssa_release1_mv"] == pytest.approx(300, abs=1)

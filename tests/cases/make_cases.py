@@ -191,6 +191,16 @@ def cell_signals(unwritten=()):
     return {f"{MACRO}.xcol{bit}.xcell{word}_q": cell for (bit, word), cell in cells.items()}
 
 
+def still_cells(flip=False):
+    """Q node of every cell, held in a checkerboard; one cell flips twice when asked."""
+    cells = {f"{MACRO}.xcol{bit}.xcell{word}_q": Signal(VDD if (bit + word) % 2 else 0.0)
+             for bit in range(16) for word in range(16)}
+    if flip:
+        cells[f"{MACRO}.xcol5.xcell9_q"].go(100 * NS, VDD)
+        cells[f"{MACRO}.xcol5.xcell9_q"].go(200 * NS, 0.0)
+    return cells
+
+
 # Wake cases: two short power-downs, each followed by two reads
 WAKE_WINDOWS = [(40.3, 300.3), (350.3, 609.0)]
 
@@ -337,16 +347,6 @@ def main(root):
     # a record that stops within the last, idle cycle, and one with bytes that are not text
     signals, stop = pattern_signals(2.1, 2.7, 95)
     write_table(os.path.join(folder, "short_record.txt"), signals, stop - 3 * NS)
-
-    # wake cell cases: every cell still, then one cell flipping twice
-    still = {f"{MACRO}.xcol{bit}.xcell{word}_q": Signal(VDD if (bit + word) % 2 else 0.0)
-             for bit in range(16) for word in range(16)}
-    write_table(os.path.join(folder, "cells_still.txt"), still, stop, digits=3)
-    flipped = dict(still)
-    flipped[f"{MACRO}.xcol5.xcell9_q"] = Signal(0.0)
-    flipped[f"{MACRO}.xcol5.xcell9_q"].go(100 * NS, VDD)
-    flipped[f"{MACRO}.xcol5.xcell9_q"].go(200 * NS, 0.0)
-    write_table(os.path.join(folder, "cells_flip.txt"), flipped, stop, digits=3)
     write_binary(os.path.join(folder, "binary.txt"), os.path.join(folder, "slow_fall.txt"))
 
     # bit 3 valid only after the sample, in the first and in the second checker read
@@ -411,14 +411,8 @@ def main(root):
     write_table(os.path.join(folder, "short_record.txt"), signals, stop - 3 * NS)
 
     # wake cell cases: every cell still, then one cell flipping twice
-    still = {f"{MACRO}.xcol{bit}.xcell{word}_q": Signal(VDD if (bit + word) % 2 else 0.0)
-             for bit in range(16) for word in range(16)}
-    write_table(os.path.join(folder, "cells_still.txt"), still, stop, digits=3)
-    flipped = dict(still)
-    flipped[f"{MACRO}.xcol5.xcell9_q"] = Signal(0.0)
-    flipped[f"{MACRO}.xcol5.xcell9_q"].go(100 * NS, VDD)
-    flipped[f"{MACRO}.xcol5.xcell9_q"].go(200 * NS, 0.0)
-    write_table(os.path.join(folder, "cells_flip.txt"), flipped, stop, digits=3)
+    write_table(os.path.join(folder, "cells_still.txt"), still_cells(), stop, digits=3)
+    write_table(os.path.join(folder, "cells_flip.txt"), still_cells(flip=True), stop, digits=3)
 
     # active cases
     folder = os.path.join(root, "active")
@@ -426,16 +420,6 @@ def main(root):
     signals, stop = active_signals()
     write_table(os.path.join(folder, "good.txt"), signals, stop)
     write_table(os.path.join(folder, "short_record.txt"), signals, stop - 3 * NS)
-
-    # wake cell cases: every cell still, then one cell flipping twice
-    still = {f"{MACRO}.xcol{bit}.xcell{word}_q": Signal(VDD if (bit + word) % 2 else 0.0)
-             for bit in range(16) for word in range(16)}
-    write_table(os.path.join(folder, "cells_still.txt"), still, stop, digits=3)
-    flipped = dict(still)
-    flipped[f"{MACRO}.xcol5.xcell9_q"] = Signal(0.0)
-    flipped[f"{MACRO}.xcol5.xcell9_q"].go(100 * NS, VDD)
-    flipped[f"{MACRO}.xcol5.xcell9_q"].go(200 * NS, 0.0)
-    write_table(os.path.join(folder, "cells_flip.txt"), flipped, stop, digits=3)
 
     # butterfly cases
     folder = os.path.join(root, "butterfly")
