@@ -109,8 +109,8 @@ def wake_clock_stops():
     The host may stop the clock in power-down. Each window stops it from
     the first falling edge CLOCK_STOP_AFTER_NS after entry until
     CLOCK_RUN_BEFORE_NS before release, so that the supply current is
-    still averaged with a running clock and the simulator's step can grow
-    in between.
+    still averaged with a running clock and no clock edge holds the
+    simulator's step down in between.
     """
     _, windows = wake_plan()
     stops = []

@@ -118,7 +118,7 @@ def measure(folder):
     cycles, windows = sequence.wake_plan()
     figures = measure_wake(waves, cycles, windows)
 
-    # count cell flips, which the longer steps of power-down could cause
+    # count cell flips, since the bench writes no cell
     cell_waves = read_wrdata(os.path.join(folder, "cells.txt"), pattern.cell_columns())
     require_end(cell_waves["time"], sequence.wake_stop_ns() * NS)
     figures["cell_changes"] = cell_changes(cell_waves, waves["vdd"].max())
