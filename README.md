@@ -155,10 +155,11 @@ Each whole-macro run is one ngspice thread of about 3,300 PSP transistors, and e
 | whole CI on a clean clone, commit 9771f3d, with three other runs sharing the cores for its first 35 minutes | 8 cores, 207 CPU-minutes | 45 min |
 | whole CI on a clean clone, commit ae0620c, alone on the machine | 8 cores, 210 CPU-minutes | 38.5 min |
 | whole CI on a clean clone, commit adc578b, alone on the machine, column extracted | 8 cores, 194 CPU-minutes | 33.6 min |
+| whole CI on a clean clone, commit 36812ec, the same decks | 8 cores, 205 CPU-minutes | 35.6 min |
 
 In the CI run of commit adc578b the pattern runs took 15.4 to 18.5 minutes, the wake runs 17.2 to 18.6 minutes and the active run 5.5 minutes, eleven runs of 178.5 minutes in all, and every run of `signoff run` on both configurations summed to 194 minutes. The pattern deck caps the step at 0.15 ns and the wake and active decks at 0.2 ns, and the wake bench's host clock stops in the middle of each power-down.
 
-Against the architecture's compute budget, the sum (194 against 200 CPU-minutes), the longest run (18.6 against 25 minutes) and the whole CI (33.6 against 35 minutes on 8 cores) are met. The per-run lines of 14 minutes for a pattern run and 11 for a wake run, and the 12-minute line of DR-12, are missed. The rows compute_budget and dr12_run_budget in signoff/pending keep them open, and the design notes hold the attempts.
+Against the architecture's compute budget, the longest run (18.6 against 25 minutes) is met. The sum and the whole CI's time sit on their lines: 194 CPU-minutes and 33.6 minutes in this run, 205 CPU-minutes and 35.6 minutes in a second clean-clone run of the same decks (commit 36812ec), against 200 and 35. The per-run lines of 14 minutes for a pattern run and 11 for a wake run, and the 12-minute line of DR-12, are missed. The rows compute_budget and dr12_run_budget in signoff/pending keep them open, and the design notes hold the attempts.
 
 ## Open items
 
