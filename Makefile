@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 GENERATED := spice/flowsense.sp benches/stim/pattern.inc benches/stim/wake.inc benches/stim/active.inc benches/stim/state.inc benches/stim/wake_state.inc
 
-.PHONY: all setup build sequencer generated layout pattern crossings check test signoff clean
+.PHONY: all setup build sequencer generated layout pattern crossings datasheet-plots check test signoff clean
 
 all: build pattern
 
@@ -51,6 +51,12 @@ pattern: build
 # short benches at the corner crossings, outside CI; writes doc/crossings.md
 crossings: build
 	$(PYTHON) scripts/crossings.py
+
+# waveform plots of the datasheet from a recorded pattern run
+PATTERN_RUN ?= build/signoff/flowsense/spec/pattern/tt
+PATTERN_NOTE ?= pattern bench at tt, schematic with the extracted column
+datasheet-plots:
+	$(PYTHON) scripts/plot_datasheet.py $(PATTERN_RUN) "$(PATTERN_NOTE)"
 
 check: build test signoff
 
