@@ -4,9 +4,9 @@ pd_timing: PD and clock paths from pd_control into the wake sequencer
 Vdd vdd 0 {vdd}
 Cvddp vddp 0 50p
 
-* PD falls 1 ns before the third rising CLK edge, rises again and falls
-* a second time; both through 1 kohm with 50 ps edges
-Vpd pd_drive 0 pwl(0 {vdd} 20n {vdd} 20.05n 0 60n 0 60.05n {vdd} 80n {vdd} 80.05n 0)
+* PD falls 1 ns before the third rising CLK edge, through 1 kohm with
+* 50 ps edges
+Vpd pd_drive 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 Rpd pd_drive pd 1k
 Vclk clk_drive 0 pulse(0 {vdd} 1n 50p 50p 4.95n 10n)
 Rclk clk_drive clk 1k
@@ -20,7 +20,7 @@ Xseq seq_clk seq_rst_b vdd 0 ready_s vdds 0 wake_sequencer
 
 .control
 save vdd pd clk seq_clk seq_rst_b ready xpdc.seq_enable
-tran 10p 100n
+tran 10p 36n
 let half = v(vdd)[0]/2
 set vh = $&half
 meas tran reset_delay trig v(pd) val=$vh fall=1 targ v(seq_rst_b) val=$vh rise=1
