@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 GENERATED := spice/flowsense.sp benches/stim/pattern.inc benches/stim/wake.inc benches/stim/active.inc benches/stim/state.inc benches/stim/wake_state.inc
 
-.PHONY: all setup build sequencer generated layout pattern crossings check test signoff clean
+.PHONY: all setup build sequencer generated layout pattern crossings flow check test signoff clean
 
 all: build pattern
 
@@ -51,6 +51,10 @@ pattern: build
 # short benches at the corner crossings, outside CI; writes doc/crossings.md
 crossings: build
 	$(PYTHON) scripts/crossings.py
+
+# place and route the wake sequencer on one thread, into build/flow
+flow:
+	bash flow/run.sh
 
 check: build test signoff
 

@@ -6,6 +6,9 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 out=${SIGNOFF_DIR:-$root/build}/flow
 : "${FLOW_HOME:?FLOW_HOME is not set}"
 
+# Drop the flags of a calling make, so that ORFS runs its steps one at a time
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # Start from an empty run folder outside the flow's install
 rm -rf "$out"
 mkdir -p "$out"
