@@ -1,9 +1,9 @@
-# Wake sequencer, ORFS design configuration
-# FLOWSENSE_ROOT is set by flow/run.sh.
+# Wake sequencer ORFS configuration
 
 export DESIGN_NAME = wake_sequencer
 export PLATFORM = ihp-sg13g2
 
+# Read the RTL and constraints under FLOWSENSE_ROOT, which flow/run.sh sets
 export VERILOG_FILES = $(FLOWSENSE_ROOT)/rtl/wake_sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOWSENSE_ROOT)/flow/constraint.sdc
@@ -28,5 +28,6 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(FLOWSENSE_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOWSENSE_ROOT)/flow/fastroute.tcl
 
-# The decap cells are left out of the filler list because they broke the routing rules
+# Fill with plain filler cells. The kit's decap cells are a known DRC trap in
+# fill on this machine, although on this block both lists pass the kit's deck.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
