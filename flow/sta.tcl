@@ -1,4 +1,4 @@
-# Wake sequencer sign-off timing
+# Wake sequencer timing at both corners
 
 proc fail { message } {
   puts "error: $message"
