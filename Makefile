@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 GENERATED := spice/flowsense.sp benches/stim/pattern.inc benches/stim/wake.inc benches/stim/active.inc benches/stim/state.inc benches/stim/wake_state.inc
 
-.PHONY: all setup build sequencer generated layout pattern crossings datasheet-plots check test signoff clean
+.PHONY: all setup build sequencer generated layout pattern crossings flow datasheet-plots check test signoff clean
 
 all: build pattern
 
@@ -57,6 +57,10 @@ PATTERN_RUN ?= build/signoff/flowsense/spec/pattern/tt
 PATTERN_NOTE ?= pattern bench at tt, schematic with the extracted column
 datasheet-plots:
 	$(PYTHON) scripts/plot_datasheet.py $(PATTERN_RUN) "$(PATTERN_NOTE)"
+
+# place and route the wake sequencer on one thread, into build/flow
+flow:
+	bash flow/run.sh
 
 check: build test signoff
 
