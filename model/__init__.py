@@ -1,0 +1,1 @@
+"""Read-path model of the flowsense macro"""

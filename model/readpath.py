@@ -1,0 +1,72 @@
+"""Read-path failure probability"""
+
+import math
+
+import numpy as np
+from scipy.stats import norm
+
+LN10 = math.log(10.0)
+
+
+def split_rate(read_current, bitline_capacitance):
+    """Bitline split rate r = I_read / C_BL, in V/s"""
+    if read_current <= 0 or bitline_capacitance <= 0:
+        raise ValueError("read current and bitline capacitance must be positive")
+    return read_current / bitline_capacitance
+
+
+def split_at_sense(rate, sense_time):
+    """Split at SAE, dV = r * t_ws"""
+    return rate * np.asarray(sense_time, dtype=float)
+
+
+def total_sigma(offset_sigma, noise_sigma):
+    """Offset spread and input-referred noise, added in power"""
+    if offset_sigma < 0 or noise_sigma < 0:
+        raise ValueError("sigmas must not be negative")
+    sigma = math.hypot(offset_sigma, noise_sigma)
+    if sigma == 0:
+        raise ValueError("total sigma is zero")
+    return sigma
+
+
+def log_failure_probability(split, offset_mean, sigma):
+    """Natural log of the failure probability of one bit.
+
+    A stored 1 puts BL above BLB by dV and fails when the offset exceeds dV.
+    A stored 0 fails when the offset lies below -dV. Both are equally likely:
+    pfail = 0.5 * [Phi(-(dV - mu)/sigma) + Phi(-(dV + mu)/sigma)].
+    """
+    split = np.asarray(split, dtype=float)
+    high = norm.logsf((split - offset_mean) / sigma)
+    low = norm.logsf((split + offset_mean) / sigma)
+    return math.log(0.5) + np.logaddexp(high, low)
+
+
+def failure_probability(split, offset_mean, sigma):
+    """pfail per bit; may round to zero below about 1e-308, see log10_failure_probability"""
+    return np.exp(log_failure_probability(split, offset_mean, sigma))
+
+
+def log10_failure_probability(split, offset_mean, sigma):
+    return log_failure_probability(split, offset_mean, sigma) / LN10
+
+
+def format_probability(log10_value):
+    """Write 10**log10_value in e-notation even where a float would underflow"""
+    exponent = math.floor(log10_value)
+    mantissa = 10.0 ** (log10_value - exponent)
+    if mantissa >= 9.995:
+        mantissa /= 10.0
+        exponent += 1
+    return f"{mantissa:.2f}e{exponent:+03d}"
+
+
+def pfail_against_time(rate, offset_mean, sigma, times):
+    splits = split_at_sense(rate, times)
+    return log10_failure_probability(splits, offset_mean, sigma)
+
+
+def pfail_against_supply(read_currents, bitline_capacitance, sense_time, offset_mean, sigma):
+    rates = np.asarray(read_currents, dtype=float) / bitline_capacitance
+    return log10_failure_probability(rates * sense_time, offset_mean, sigma)
