@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 GENERATED := spice/flowsense.sp benches/stim/pattern.inc benches/stim/wake.inc benches/stim/active.inc benches/stim/state.inc benches/stim/wake_state.inc
 
-.PHONY: all setup build sequencer generated layout pattern crossings check test signoff clean
+.PHONY: all setup build sequencer generated layout pattern crossings model-curves check test signoff clean
 
 all: build pattern
 
@@ -51,6 +51,12 @@ pattern: build
 # short benches at the corner crossings, outside CI; writes doc/crossings.md
 crossings: build
 	$(PYTHON) scripts/crossings.py
+
+# Run the read-path model at the five corners, one at a time because each run
+# keeps two ngspice processes busy, then plot its failure curves
+model-curves: build
+	signoff sim -j 1 --out build/model_curves signoff/flowsense.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_hot
+	$(PYTHON) scripts/plot_model.py build/model_curves/spec/model
 
 check: build test signoff
 

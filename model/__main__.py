@@ -1,6 +1,7 @@
 """Read-path model bench"""
 
 import json
+import resource
 import sys
 import time
 
@@ -119,8 +120,10 @@ def main():
     print(f"pfail = {record['pfail']}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    simulator = resource.getrusage(resource.RUSAGE_CHILDREN)
     blocks.progress(f"model: wrote {environment.folder / 'model.json'}, "
-                    f"{time.process_time() - started:.1f} s of CPU in Python")
+                    f"{time.process_time() - started:.1f} s of CPU in Python, "
+                    f"{simulator.ru_utime + simulator.ru_stime:.1f} s in ngspice")
 
 
 if __name__ == "__main__":

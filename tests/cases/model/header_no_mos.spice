@@ -1,0 +1,4 @@
+* a header without MOS models
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.temp 27
+.param vdd=1.2
