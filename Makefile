@@ -53,10 +53,13 @@ crossings: build
 	$(PYTHON) scripts/crossings.py
 
 # Run the read-path model at the five corners, one at a time because each run
-# keeps two ngspice processes busy, then plot its failure curves
+# keeps two ngspice processes busy, then plot its failure curves. The plot is
+# made even when signoff fails a row, and the target still fails then.
 model-curves: build
-	signoff sim -j 1 --out build/model_curves signoff/flowsense.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_hot
-	$(PYTHON) scripts/plot_model.py build/model_curves/spec/model
+	@status=0; \
+	signoff sim -j 1 --out build/model_curves signoff/flowsense.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_hot || status=1; \
+	$(PYTHON) scripts/plot_model.py build/model_curves/spec/model || exit 1; \
+	exit $$status
 
 check: build test signoff
 

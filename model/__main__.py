@@ -9,7 +9,11 @@ import numpy as np
 
 from model import blocks, readpath
 
-SENSE_TIMES_NS = np.round(np.arange(0.1, 1.5 + 1e-9, 0.05), 3)
+# Resolve the first 0.1 ns finely, because the split outruns the offset
+# spread within a few tens of picoseconds at every corner.
+SENSE_TIMES_NS = np.round(np.concatenate([np.arange(0.0, 0.1, 0.002),
+                                          np.arange(0.1, 1.5 + 1e-9, 0.05)]), 4)
+GOAL_LOG10 = -6
 
 
 def main():
@@ -50,6 +54,7 @@ def main():
     sigma = readpath.total_sigma(offset["offset_sigma_mv"] * 1e-3, noise["noise_uv_estimate"] * 1e-6)
     mean = offset["offset_mean_mv"] * 1e-3
     log10_pfail = float(readpath.log10_failure_probability(split, mean, sigma))
+    goal_time = readpath.sense_time_for(rate, mean, sigma, GOAL_LOG10)
 
     timing_curve = readpath.pfail_against_time(rate, mean, sigma, SENSE_TIMES_NS * 1e-9)
     supply_curve = readpath.pfail_against_supply(
@@ -69,6 +74,7 @@ def main():
         "noise_uv_estimate": noise["noise_uv_estimate"],
         "sigma_total_mv": sigma * 1e3,
         "pfail_log10": log10_pfail,
+        "t_ws_at_goal_ps": goal_time * 1e12,
     }
     sources = {
         "read_ua": f"{column} column with schematic bias block, transient at each supply (run read)",
@@ -86,6 +92,7 @@ def main():
         "sigma_total_mv": "model, offset sigma and noise estimate added in power",
         "pfail_log10": "model",
         "pfail": "model",
+        "t_ws_at_goal_ps": "model, shortest t_ws for a pfail of 1e-6 with this corner's other inputs",
     }
     record = {
         "corner": corner,

@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy.optimize import brentq
 from scipy.stats import norm
 
 LN10 = math.log(10.0)
@@ -70,3 +71,14 @@ def pfail_against_time(rate, offset_mean, sigma, times):
 def pfail_against_supply(read_currents, bitline_capacitance, sense_time, offset_mean, sigma):
     rates = np.asarray(read_currents, dtype=float) / bitline_capacitance
     return log10_failure_probability(rates * sense_time, offset_mean, sigma)
+
+
+def sense_time_for(rate, offset_mean, sigma, log10_goal):
+    """Shortest t_ws at which pfail falls to 10**log10_goal"""
+    def excess(sense_time):
+        return float(log10_failure_probability(rate * sense_time, offset_mean, sigma)) - log10_goal
+
+    if excess(0.0) <= 0:
+        return 0.0
+    longest = (abs(offset_mean) + 60 * sigma) / rate
+    return brentq(excess, 0.0, longest, xtol=1e-16, rtol=1e-10)

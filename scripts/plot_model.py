@@ -12,7 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
-FLOOR = -30
+ZOOM_NS = 0.06
+ZOOM_FLOOR = -12
 NOTE = "Written by scripts/plot_model.py from the model.json of each corner's model run"
 
 
@@ -31,10 +32,6 @@ def load(folder):
     return records
 
 
-def clipped(values):
-    return [max(value, FLOOR) for value in values]
-
-
 def save(figure, path):
     figure.tight_layout()
     figure.savefig(path, dpi=80, metadata={"Description": NOTE})
@@ -42,39 +39,53 @@ def save(figure, path):
     print(f"plot_model: wrote {path}")
 
 
+def mark_goal(axes):
+    axes.axhline(-6, color="grey", linestyle="--", linewidth=0.8)
+    axes.grid(alpha=0.3)
+
+
 def plot_timing(records, path):
-    figure, axes = plt.subplots(figsize=(6, 4))
+    figure, (whole, zoom) = plt.subplots(1, 2, figsize=(9, 3.6))
     for corner, record in records.items():
         curve = record["pfail_vs_time"]
-        line, = axes.plot(curve["t_ws_ns"], clipped(curve["pfail_log10"]), label=corner)
         figures = record["figures"]
-        axes.plot([figures["t_ws_ns"]], [max(figures["pfail_log10"], FLOOR)], "o", color=line.get_color())
+        line, = whole.plot(curve["t_ws_ns"], curve["pfail_log10"], label=corner)
+        colour = line.get_color()
+        whole.plot([figures["t_ws_ns"]], [figures["pfail_log10"]], "o", color=colour)
 
-    # mark the goal
-    axes.axhline(-6, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("WL to SAE time t_ws (ns)")
-    axes.set_ylabel(f"log10 pfail per bit (clipped at {FLOOR})")
-    axes.set_title("Model read failure against sense timing (dots: design timing)")
-    axes.set_ylim(FLOOR - 1, 0.5)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
+        # zoom on the edge, where the split meets the offset spread
+        near = [(time, value) for time, value in zip(curve["t_ws_ns"], curve["pfail_log10"])
+                if time <= ZOOM_NS]
+        zoom.plot([time for time, _ in near], [value for _, value in near], color=colour, label=corner)
+        zoom.axvline(figures["t_ws_at_goal_ps"] * 1e-3, color=colour, linestyle=":", linewidth=0.8)
+
+    # keep the design points in view, since the curves fall far below them
+    lowest = min(record["figures"]["pfail_log10"] for record in records.values())
+    whole.set_ylim(1.3 * lowest, -0.05 * lowest)
+    mark_goal(whole)
+    whole.set_xlabel("WL to SAE time t_ws (ns)")
+    whole.set_ylabel("log10 pfail per bit")
+    whole.set_title("Design timing marked", fontsize=10)
+    whole.legend(fontsize=8)
+    mark_goal(zoom)
+    zoom.set_ylim(ZOOM_FLOOR, 0.2)
+    zoom.set_xlabel("WL to SAE time t_ws (ns)")
+    zoom.set_title("First 60 ps, dotted where pfail reaches 1e-6", fontsize=10)
+    figure.suptitle("Model read failure against sense timing", fontsize=11)
     save(figure, path)
 
 
 def plot_supply(records, path):
-    figure, axes = plt.subplots(figsize=(6, 4))
+    figure, axes = plt.subplots(figsize=(6, 3.6))
     for corner, record in records.items():
         curve = record["pfail_vs_supply"]
-        axes.plot(curve["vdd"], clipped(curve["pfail_log10"]), marker=".", label=corner)
+        axes.plot(curve["vdd"], curve["pfail_log10"], marker=".", label=corner)
 
-    # mark the goal
-    axes.axhline(-6, color="grey", linestyle="--", linewidth=0.8)
+    mark_goal(axes)
     axes.set_xlabel("Supply (V)")
-    axes.set_ylabel(f"log10 pfail per bit (clipped at {FLOOR})")
-    axes.set_title("Model read failure against supply, at each corner's design timing")
-    axes.set_ylim(FLOOR - 1, 0.5)
+    axes.set_ylabel("log10 pfail per bit")
+    axes.set_title("Model read failure against supply, at each corner's design timing", fontsize=10)
     axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
     save(figure, path)
 
 

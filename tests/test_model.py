@@ -186,3 +186,12 @@ def test_run_deck_missing_figure_fails(tmp_path):
 def test_run_deck_error_fails(tmp_path):
     with pytest.raises(blocks.SimulationError):
         blocks.run_deck(tmp_path, "broken", DECK.replace("R2 b 0 1k", "R2 b 0 1k\nXnone b 0 nosuchcell"), ["half"])
+
+
+def test_sense_time_for_goal():
+    # Phi(-4.753424) = 1e-6, at 1 mV/ps and 1 mV sigma
+    sense_time = readpath.sense_time_for(1e9, 0.0, 1e-3, -6)
+    assert sense_time == pytest.approx(4.753424e-12, rel=1e-5)
+    # a mean offset needs a longer time
+    assert readpath.sense_time_for(1e9, 2e-3, 1e-3, -6) > sense_time
+    assert readpath.sense_time_for(1e9, 0.0, 1e-3, 0) == 0.0
