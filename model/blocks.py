@@ -434,8 +434,8 @@ def design_sense_time(environment):
     text = deck_head("model sense time: control and decoder on a read of word 0", environment)
     text += """Vdd vdd 0 {vdd}
 
-* clock through 50 ohm with 50 ps edges, read of word 0
-Vclk clkx 0 pulse(0 {vdd} 0.5n 50p 50p 4.95n 10n)
+* clock through 50 ohm with 50 ps edges, reads of word 0 every 5 ns
+Vclk clkx 0 pulse(0 {vdd} 0.5n 50p 50p 2.45n 5n)
 Rclk clkx clk 50
 Vce ce 0 {vdd}
 
@@ -453,11 +453,16 @@ Xdec ar0 ar1 ar2 ar3 wlen 0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl
 
 .control
 save vdd clk wl0 sae
-tran 5p 2.4n
+
+* Start every node at zero and time the second read. The operating point of
+* the control block does not converge, and the transient that ngspice falls
+* back on costs more than a whole first cycle and can leave its latches
+* undefined.
+tran 5p 7.4n uic
 let vh = v(vdd)[0]/2
 set vh = $&vh
-meas tran t_wl when v(wl0)=$vh rise=1
-meas tran t_sae when v(sae)=$vh rise=1
+meas tran t_wl when v(wl0)=$vh rise=1 td=5.4n
+meas tran t_sae when v(sae)=$vh rise=1 td=5.4n
 let t_ws_ns = (t_sae - t_wl)*1e9
 echo "t_ws_ns = $&t_ws_ns"
 .endc
