@@ -82,7 +82,7 @@ def main():
         "cbl_wire_ff": f"sum of the capacitors on BL in the {column} column's netlist",
         "cbl_ff": f"{column} column, charge drawn by a 100 mV ramp with every wordline low (run cbl)",
         "split_rate_mv_ns": "model, read_ua / cbl_ff",
-        "t_ws_ns": "schematic control and decoder, CLK to WL0 50 % against CLK to SAE 50 % (run sense_time)",
+        "t_ws_ns": "schematic control and decoder, WL0 50 % to SAE 50 % on the second read from a zero start (run sense_time)",
         "split_at_sae_mv": "model, split_rate_mv_ns * t_ws_ns",
         "offset_mean_mv": f"{column} column, mismatch runs with seeds "
                           f"{offset['offset_seeds'][0]} to {offset['offset_seeds'][-1]} (runs offset/seed*)",
