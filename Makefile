@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 GENERATED := spice/flowsense.sp benches/stim/pattern.inc benches/stim/wake.inc benches/stim/active.inc benches/stim/state.inc benches/stim/wake_state.inc
 
-.PHONY: all setup build sequencer generated layout pattern crossings flow datasheet-plots check test signoff clean
+.PHONY: all setup build sequencer generated layout pattern crossings flow datasheet-plots model-curves check test signoff clean
 
 all: build pattern
 
@@ -61,6 +61,15 @@ datasheet-plots:
 # place and route the wake sequencer on one thread, into build/flow
 flow:
 	bash flow/run.sh
+
+# Run the read-path model at the five corners, one at a time because each run
+# keeps two ngspice processes busy, then plot its failure curves. The plot is
+# made even when signoff fails a row, and the target still fails then.
+model-curves: build
+	@status=0; \
+	signoff sim -j 1 --out build/model_curves signoff/flowsense.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_hot || status=1; \
+	$(PYTHON) scripts/plot_model.py build/model_curves/spec/model || exit 1; \
+	exit $$status
 
 check: build test signoff
 
