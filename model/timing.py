@@ -21,8 +21,6 @@ SPLITS_MV = (50.0, 100.0, 200.0, 400.0)
 READ_ONE_WORD = 5
 READ_ZERO_WORD = 10
 
-# Q load as in the whole-macro benches: a kit flip-flop's D pin and 20 fF
-Q_LOAD = "21.42f"
 
 # The split rate that the read-failure side computes from the cell's read
 # current and the bitline capacitance. This value stands in when the model
@@ -41,6 +39,14 @@ ERROR = re.compile(
     re.M)
 FAILED = re.compile(r"^\s*(?:\.?meas(?:ure)?\s+\w+\s+(\w+).*failed!|Error: measure\s+(\w+))", re.M | re.I)
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.M)
+
+WIRED_NETS = ("so", "dw", "dwb", "ar0", "ar1", "ar2", "ar3", "vpre", "vbn", "sae", "strobe", "pre_b",
+              "dclk", "wlen", "hold", "pdx", "pdx_b", "wsel0", "wsel1")
+
+STAGE_MEASURES = ("wl_first", "wl_second", "sae_first", "sae_second", "strobe_first", "strobe_second",
+                  "cq_rise", "cq_fall", "sae_rise_time")
+SLICE_MEASURES = ("access_one", "access_zero", "wl_one", "sae_one", "strobe_one", "so_one",
+                  "split_one", "split_zero", "rail_gap_one", "rail_gap_zero")
 
 _stages = {}
 
@@ -126,18 +132,20 @@ def wire_loads(path=TOP):
     decap = None
     with open(path) as handle:
         for line in handle:
-            words = line.split()
-            if len(words) == 4 and words[0].startswith("C") and words[2] == "VSS":
-                net = words[1].lower()
-                if net[-1].isdigit() and not net.startswith(("ar", "wsel")):
-                    if not net.endswith("0") or net[:-1].endswith(tuple("0123456789")):
-                        continue
-                    net = net[:-1]
-                loads[net] = words[3]
-            elif words and words[0] == "Xdecap":
+            wire = re.match(r"C\w+ (\w+) VSS (\d+\.?\d*[fp])\s*$", line)
+            if wire:
+                net = wire[1].lower()
+                # one data bit's wire stands for every bit's
+                per_bit = re.fullmatch(r"(so|dw|dwb)(\d+)", net)
+                if per_bit and per_bit[2] != "0":
+                    continue
+                loads[per_bit[1] if per_bit else net] = wire[2]
+            elif line.startswith("Xdecap "):
+                words = line.split()
                 decap = " ".join([words[0], words[1].lower(), "0"] + words[3:])
-    if decap is None or "sae" not in loads:
-        raise SimulationError(f"no wire loads or decoupling found in {path}")
+    missing = [net for net in WIRED_NETS if net not in loads]
+    if decap is None or missing:
+        raise SimulationError(f"{path} lacks the VDDP decoupling or the wire of " + ", ".join(missing or ["none"]))
     return loads, decap
 
 
@@ -184,24 +192,27 @@ def load_lines(loads, wires, columns, ios, nets):
     return "\n".join(["* the other columns and io cells, and the top level's wire"] + lines)
 
 
+def stage_figures(values):
+    """Stage delays in ns from the control run's measures in seconds, the slower read of each."""
+    ns = {name: values[name] * 1e9 for name in STAGE_MEASURES}
+    return {
+        "t_wl_ns": max(ns["wl_first"], ns["wl_second"]),
+        "t_sae_ns": max(ns["sae_first"], ns["sae_second"]),
+        "t_strobe_ns": max(ns["strobe_first"], ns["strobe_second"]),
+        "t_cq_ns": max(ns["cq_rise"], ns["cq_fall"]),
+        "sae_rise_ns": ns["sae_rise_time"],
+    }
+
+
 def stage_delays(work_dir):
     """Control, decoder and data-out register delays at the corner, in ns."""
     if work_dir in _stages:
         return _stages[work_dir]
     loads = column_loads(work_dir)
     wires, decap = wire_loads()
-    names = ["wl_first", "wl_second", "sae_first", "sae_second", "strobe_first", "strobe_second",
-             "cq_rise", "cq_fall", "sae_rise_time"]
     fields = {"DECAP": decap, "LOADS": load_lines(loads, wires, 0, 1, ("sae", "pre_b", "pdx_b"))}
-    values = {name: value * 1e9 for name, value in simulate("stage_control", fields, work_dir, names).items()}
-    stages = {
-        "t_wl_ns": max(values["wl_first"], values["wl_second"]),
-        "t_sae_ns": max(values["sae_first"], values["sae_second"]),
-        "t_strobe_ns": max(values["strobe_first"], values["strobe_second"]),
-        "t_cq_ns": max(values["cq_rise"], values["cq_fall"]),
-        "sae_rise_ns": values["sae_rise_time"],
-        "loads": loads,
-    }
+    stages = stage_figures(simulate("stage_control", fields, work_dir, STAGE_MEASURES))
+    stages["loads"] = loads
     _stages[work_dir] = stages
     return stages
 
@@ -260,24 +271,8 @@ def access_time(t_wl, t_sae, t_strobe, t_cq, split_rate_mv_per_ns, splits_mv, ti
     return max(t_strobe, sensed) + t_cq, split
 
 
-def slice_access(work_dir, loads):
-    """Access time of the transistor slice, the slower of a read of ones and of zeros."""
-    header, netlist, vdd = corner()
-    wires, decap = wire_loads()
-    state, nodes, measures, expected = [], [], [], {}
-    for word in range(16):
-        one = word == READ_ONE_WORD or (word != READ_ZERO_WORD and word % 2 == 1)
-        high = "q" if one else "qb"
-        state.append(f".ic v(xcol.xcell{word}_{high})={{vdd}}")
-        nodes.append(f"v(xcol.xcell{word}_q)")
-        measures.append(f"meas tran start{word} find v(xcol.xcell{word}_q) at=1n")
-        expected[f"start{word}"] = one
-    fields = {"DECAP": decap, "STATE": "\n".join(state), "STATE_NODES": " ".join(nodes),
-              "STATE_MEASURES": "\n".join(measures),
-              "LOADS": load_lines(loads, wires, 1, 1, ("sae", "pre_b", "pdx_b", "vpre", "vbn"))}
-    names = ["access_one", "access_zero", "wl_one", "sae_one", "strobe_one", "so_one",
-             "split_one", "split_zero", "rail_gap_one", "rail_gap_zero"] + list(expected)
-    values = simulate("slice_read", fields, work_dir, names)
+def slice_figures(values, expected, vdd):
+    """Slice figures from its measures in seconds and volts; a cell that lost its preset raises."""
     for name, one in expected.items():
         if (values[name] > vdd / 2) != one:
             raise SimulationError(f"slice_read: cell {name[5:]} does not hold its preset value")
@@ -293,6 +288,25 @@ def slice_access(work_dir, loads):
         "slice_split_zero_mv": -values["split_zero"] * 1e3,
         "slice_rail_gap_mv": max(abs(values["rail_gap_one"]), abs(values["rail_gap_zero"])) * 1e3,
     }
+
+
+def slice_access(work_dir, loads):
+    """Access time of the transistor slice, the slower of a read of ones and of zeros."""
+    header, netlist, vdd = corner()
+    wires, decap = wire_loads()
+    state, nodes, measures, expected = [], [], [], {}
+    for word in range(16):
+        one = word == READ_ONE_WORD or (word != READ_ZERO_WORD and word % 2 == 1)
+        high = "q" if one else "qb"
+        state.append(f".ic v(xcol.xcell{word}_{high})={{vdd}}")
+        nodes.append(f"v(xcol.xcell{word}_q)")
+        measures.append(f"meas tran start{word} find v(xcol.xcell{word}_q) at=1n")
+        expected[f"start{word}"] = one
+    fields = {"DECAP": decap, "STATE": "\n".join(state), "STATE_NODES": " ".join(nodes),
+              "STATE_MEASURES": "\n".join(measures),
+              "LOADS": load_lines(loads, wires, 1, 1, ("sae", "pre_b", "pdx_b", "vpre", "vbn"))}
+    values = simulate("slice_read", fields, work_dir, list(SLICE_MEASURES) + list(expected))
+    return slice_figures(values, expected, vdd)
 
 
 def design_sense_time(work_dir):
