@@ -16,16 +16,15 @@ TOP = os.path.join(ROOT, "spice", "flowsense.sp")
 COLUMNS = 16
 SPLITS_MV = (50.0, 100.0, 200.0, 400.0)
 
-# Word 5 holds ones and word 10 zeros; the rest alternate so that both
-# bitlines see stored data of either value.
+# The slice deck reads word 5, which holds ones, and then word 10, which
+# holds zeros. The other words alternate.
 READ_ONE_WORD = 5
 READ_ZERO_WORD = 10
 
-
-# The split rate that the read-failure side computes from the cell's read
-# current and the bitline capacitance. This value stands in when the model
-# runs alone, and FLOWSENSE_SPLIT_RATE_MV_PER_NS overrides it.
-TEST_SPLIT_RATE_MV_PER_NS = 300.0
+# The split rate comes from the read-failure side (cell read current over
+# bitline capacitance). Run alone, the model takes the bitline budget's
+# floor, 12 uA into 50 fF, unless FLOWSENSE_SPLIT_RATE_MV_PER_NS is set.
+TEST_SPLIT_RATE_MV_PER_NS = 240.0
 
 # Bias levels for the load run. The loads are gate and junction charge, and
 # a few tens of millivolts on VPRE or VBN move them by well under 1 %.
@@ -34,7 +33,7 @@ LOAD_VBN = 0.45
 
 ERROR = re.compile(
     r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-    r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
+    r"[Tt]imestep too small|no such command|Unable to open input file|^Undefined parameter|"
     r"Too (few|many) parameters for subcircuit|Unable to find definition of model",
     re.M)
 FAILED = re.compile(r"^\s*(?:\.?meas(?:ure)?\s+\w+\s+(\w+).*failed!|Error: measure\s+(\w+))", re.M | re.I)
