@@ -125,6 +125,13 @@ def simulate(name, fields, work_dir, names):
         raise SimulationError(f"{name}: {error}; see {log}") from None
 
 
+def storage_node(netlist, word, side):
+    """A cell's storage node in the placed column, extracted (xcell5_q) or schematic (xcell5.q)."""
+    with open(netlist) as handle:
+        extracted = re.search(r"\bxcell0_q\b", handle.read(), re.I) is not None
+    return f"xcol.xcell{word}_{side}" if extracted else f"xcol.xcell{word}.{side}"
+
+
 def wire_loads(path=TOP):
     """Estimated wire loads and the VDDP decoupling line of the generated top level."""
     loads = {}
@@ -160,7 +167,9 @@ def column_loads(work_dir):
     steps = {"vpre": 0.05, "vbn": 0.05, "pdx_b": 0.05, "hold": 0.05, "pre_b": vdd, "wl": vdd,
              "sae": vdd, "strobe": vdd, "dclk": vdd, "wsel": vdd}
     names = [f"q_{net}" for net in steps] + ["cell_start"]
-    values = simulate("stage_load", {"VPRE": LOAD_VPRE, "VBN": LOAD_VBN}, work_dir, names)
+    fields = {"VPRE": LOAD_VPRE, "VBN": LOAD_VBN, "CELL_Q": storage_node(netlist, READ_ONE_WORD, "q"),
+              "CELL_QB": storage_node(netlist, READ_ONE_WORD, "qb")}
+    values = simulate("stage_load", fields, work_dir, names)
     if values["cell_start"] < 0.9 * vdd:
         raise SimulationError("stage_load: the stored one did not take")
     return {net: abs(values[f"q_{net}"]) / step for net, step in steps.items()}
@@ -296,10 +305,10 @@ def slice_access(work_dir, loads):
     state, nodes, measures, expected = [], [], [], {}
     for word in range(16):
         one = word == READ_ONE_WORD or (word != READ_ZERO_WORD and word % 2 == 1)
-        high = "q" if one else "qb"
-        state.append(f".ic v(xcol.xcell{word}_{high})={{vdd}}")
-        nodes.append(f"v(xcol.xcell{word}_q)")
-        measures.append(f"meas tran start{word} find v(xcol.xcell{word}_q) at=1n")
+        high = storage_node(netlist, word, "q" if one else "qb")
+        state.append(f".ic v({high})={{vdd}}")
+        nodes.append(f"v({storage_node(netlist, word, 'q')})")
+        measures.append(f"meas tran start{word} find v({storage_node(netlist, word, 'q')}) at=1n")
         expected[f"start{word}"] = one
     fields = {"DECAP": decap, "STATE": "\n".join(state), "STATE_NODES": " ".join(nodes),
               "STATE_MEASURES": "\n".join(measures),

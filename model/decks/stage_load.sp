@@ -30,7 +30,7 @@ Xio d dclk so strobe hold q dw dwb vddp vdd 0 io
 Cso so 0 3f
 Cq q 0 21.42f
 Rd d 0 1k
-.ic v(xcol.xcell5_q)={vdd} v(xcol.xcell5_qb)=0
+.ic v(@CELL_Q@)={vdd} v(@CELL_QB@)=0
 
 .options method=gear reltol=1e-4 rshunt=1e13 klu
 
@@ -47,7 +47,7 @@ meas tran q_sae integ i(vsae) from=8.95n to=10.9n
 meas tran q_strobe integ i(vstrobe) from=10.95n to=12.9n
 meas tran q_dclk integ i(vdclk) from=12.95n to=14.9n
 meas tran q_wsel integ i(vwsel) from=14.95n to=16.9n
-meas tran cell_start find v(xcol.xcell5_q) at=0.5n
+meas tran cell_start find v(@CELL_Q@) at=0.5n
 echo "done"
 quit
 .endc
