@@ -197,7 +197,8 @@ def load_lines(loads, wires, columns, ios, nets):
     if ios:
         for net in ("so", "dw", "dwb"):
             add(net, farads(wires[net]))
-    return "\n".join(["* the other columns and io cells, and the top level's wire"] + lines)
+    title = "* other columns and io cells from the stage_load charge run at this corner, and the top level's wire"
+    return "\n".join([title] + lines)
 
 
 def stage_figures(values):
@@ -329,13 +330,15 @@ def access_figures(work_dir, split_rate_mv_per_ns):
     splits, times = sense_table(work_dir, stages)
     model, split = access_time(stages["t_wl_ns"], stages["t_sae_ns"], stages["t_strobe_ns"], stages["t_cq_ns"],
                                split_rate_mv_per_ns, splits, times)
+    sense = sense_time(splits, times, split)
     figures = {
         "model_access_ns": model,
         "t_wl_ns": stages["t_wl_ns"],
         "t_sae_ns": stages["t_sae_ns"],
         "t_strobe_ns": stages["t_strobe_ns"],
         "t_cq_ns": stages["t_cq_ns"],
-        "t_sense_ns": sense_time(splits, times, split),
+        "t_sense_ns": sense,
+        "model_so_ns": stages["t_sae_ns"] + sense,
         "split_at_sae_mv": split,
     }
     for split_mv, time_ns in zip(splits, times):
@@ -346,7 +349,10 @@ def access_figures(work_dir, split_rate_mv_per_ns):
 
 
 def main():
-    work_dir = os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    work_dir = os.environ.get("SIGNOFF_DIR")
+    if not work_dir or not os.path.isdir(work_dir):
+        print("timing: failed: SIGNOFF_DIR does not name the run folder", file=sys.stderr)
+        return 1
     rate = float(os.environ.get("FLOWSENSE_SPLIT_RATE_MV_PER_NS", TEST_SPLIT_RATE_MV_PER_NS))
     print(f"timing: corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, split rate {rate:g} mV/ns", flush=True)
     try:

@@ -204,3 +204,19 @@ def test_load_lines_count_other_columns():
     assert caps["wsel1"] == "48f"
     assert caps["strobe"] == "65f"
     assert "pre_b" not in caps
+
+
+# a run without its corner cannot start
+def test_missing_corner_raises(monkeypatch):
+    print("checking a run without the signoff environment")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", os.path.join(CASES, "timing_top.sp"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(timing.SimulationError, match="SIGNOFF_HEADER"):
+        timing.corner()
+
+
+def test_main_without_run_folder_fails(monkeypatch):
+    print("checking the command without a run folder")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert timing.main() == 1
