@@ -8,15 +8,20 @@ Vref vref 0 {vdd}
 Iref vref iref 10u
 Rref vref iref 10Meg
 Ciref iref 0 200f
-* Start in power-down, where the operating point is defined, and release
-* PD at 0.3 ns while CLK is low
+
+* Start in power-down, where the operating point is defined, and release PD
+* at 0.3 ns while CLK is low. With PD low from the start, the operating
+* point failed at ss_cold.
 Vpd pd_src 0 PWL(0 {vdd} 0.3n {vdd} 0.4n 0)
 Rpd pd_src pd 1k
+
 * Raise the sequencer's ready after the first edge, as it does with WAKE at
 * 0, so HOLD clears at the next CLK fall with VDDP up. Tied high, it let
 * HOLD fall as VDDP rose, and the control woke with a stray STROBE.
 Vready ready_src 0 PWL(0 0 2.2n 0 2.3n {vdd})
 Rready ready_src ready_s 1k
+
+* hold the data-in pin low
 Rd d 0 1k
 
 * bench clock, rising at 2, 12 and 22 ns
