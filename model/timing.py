@@ -15,6 +15,7 @@ TOP = os.path.join(ROOT, "spice", "flowsense.sp")
 
 COLUMNS = 16
 SPLITS_MV = (50.0, 100.0, 200.0, 400.0)
+SETUPS_NS = (0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.6, 1.0)
 
 # The slice deck reads word 5, which holds ones, and then word 10, which
 # holds zeros. The other words alternate.
@@ -43,7 +44,7 @@ WIRED_NETS = ("so", "dw", "dwb", "ar0", "ar1", "ar2", "ar3", "vpre", "vbn", "sae
               "dclk", "wlen", "hold", "pdx", "pdx_b", "wsel0", "wsel1")
 
 STAGE_MEASURES = ("wl_first", "wl_second", "sae_first", "sae_second", "strobe_first", "strobe_second",
-                  "cq_rise", "cq_fall", "sae_rise_time")
+                  "cq_rise", "cq_fall", "sae_rise_time", "strobe_rise_time")
 SLICE_MEASURES = ("access_one", "access_zero", "wl_one", "sae_one", "strobe_one", "so_one",
                   "split_one", "split_zero", "rail_gap_one", "rail_gap_zero")
 
@@ -54,8 +55,11 @@ class SimulationError(RuntimeError):
     pass
 
 
-def parse_measures(text, names):
-    """Values of the named measures in an ngspice log; any error or missing name raises."""
+def parse_measures(text, names, optional=()):
+    """Values of the named measures in an ngspice log; any error or missing name raises.
+
+    A measure named in optional may fail and is then None.
+    """
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line) and not FAILED.match(line)]
     if errors:
         raise SimulationError("ngspice reported: " + "; ".join(errors[:3]))
@@ -70,7 +74,9 @@ def parse_measures(text, names):
     missing = [name for name in names if name not in values or name in failed]
     if missing:
         raise SimulationError("missing measures: " + ", ".join(missing))
-    return {name: values[name] for name in names}
+    found = {name: values[name] for name in names}
+    found.update({name: None if name in failed or name not in values else values[name] for name in optional})
+    return found
 
 
 def render(template, fields):
@@ -97,7 +103,7 @@ def corner():
     return header, netlist, float(vdd)
 
 
-def simulate(name, fields, work_dir, names):
+def simulate(name, fields, work_dir, names, optional=()):
     """Write a deck from its template into work_dir, run it and return its measures."""
     header, netlist, vdd = corner()
     with open(os.path.join(DECKS, name + ".sp")) as handle:
@@ -120,7 +126,7 @@ def simulate(name, fields, work_dir, names):
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log}")
     try:
-        return parse_measures(text, names)
+        return parse_measures(text, names, optional)
     except SimulationError as error:
         raise SimulationError(f"{name}: {error}; see {log}") from None
 
@@ -209,7 +215,9 @@ def stage_figures(values):
         "t_sae_ns": max(ns["sae_first"], ns["sae_second"]),
         "t_strobe_ns": max(ns["strobe_first"], ns["strobe_second"]),
         "t_cq_ns": max(ns["cq_rise"], ns["cq_fall"]),
+        "t_cq_fall_ns": ns["cq_fall"],
         "sae_rise_ns": ns["sae_rise_time"],
+        "strobe_rise_ns": ns["strobe_rise_time"],
     }
 
 
@@ -247,12 +255,62 @@ def sense_table(work_dir, stages):
     for index, split in enumerate(SPLITS_MV):
         runs += [f"alterparam split={split / 1000:.4f}", "reset", f"tran 5p {sae_start_ns + 2.5}n 0 20p",
                  f"meas tran sae{index} when v(sae)={vdd / 2:.6g} rise=1",
-                 f"meas tran so{index} when v(so)={vdd / 2:.6g} rise=1"]
+                 f"meas tran so{index} when v(so)={vdd / 2:.6g} rise=1",
+                 f"meas tran so_rise{index} trig v(so) val={vdd * 0.1:.6g} rise=1 targ v(so) val={vdd * 0.9:.6g} rise=1"]
     fields.update({"RAIL": f"{rail:.6g}", "RUNS": "\n".join(runs)})
-    names = [f"{node}{index}" for index in range(len(SPLITS_MV)) for node in ("sae", "so")]
+    names = [f"{node}{index}" for index in range(len(SPLITS_MV)) for node in ("sae", "so", "so_rise")]
     values = simulate("stage_sense", fields, work_dir, names)
     times = [(values[f"so{index}"] - values[f"sae{index}"]) * 1e9 for index in range(len(SPLITS_MV))]
-    return np.array(SPLITS_MV), np.array(times)
+    so_rise_ns = max(values[f"so_rise{index}"] for index in range(len(SPLITS_MV))) * 1e9
+    return np.array(SPLITS_MV), np.array(times), so_rise_ns
+
+
+def setup_table(work_dir, stages, so_rise_ns):
+    """Data-out register clock-to-Q in ns for a rising SO that reaches mid-rail each setup time ahead of STROBE."""
+    header, netlist, vdd = corner()
+    wires, decap = wire_loads()
+    io_wires = [f"Cwire_{net} {net} 0 {wires[net]}" for net in ("so", "dw", "dwb")]
+    strobe_ramp = stages["strobe_rise_ns"] / 0.8 * 1e-9
+    so_ramp = so_rise_ns / 0.8 * 1e-9
+    strobe_start = 4e-9
+    strobe_middle = strobe_start + strobe_ramp / 2
+    runs = []
+    for index, setup in enumerate(SETUPS_NS):
+        runs += [f"alterparam setup={setup * 1e-9:.4g}", "reset", "tran 5p 7n 0 20p",
+                 f"meas tran strobe{index} when v(strobe)={vdd / 2:.6g} td=3.5n rise=1",
+                 f"meas tran q{index} when v(q)={vdd / 2:.6g} td=3.5n rise=1"]
+    fields = {"DECAP": decap, "LOADS": "\n".join(io_wires), "RUNS": "\n".join(runs),
+              "STROBE_START": f"{strobe_start:.6g}", "STROBE_END": f"{strobe_start + strobe_ramp:.6g}",
+              "SO_START": f"{strobe_middle - so_ramp / 2:.6g}", "SO_END": f"{strobe_middle + so_ramp / 2:.6g}"}
+    # a setup too short for the register leaves Q low, so its measure fails
+    names = [f"strobe{index}" for index in range(len(SETUPS_NS))]
+    optional = [f"q{index}" for index in range(len(SETUPS_NS))]
+    values = simulate("stage_io", fields, work_dir, names, optional)
+    times = [None if values[f"q{index}"] is None else (values[f"q{index}"] - values[f"strobe{index}"]) * 1e9
+             for index in range(len(SETUPS_NS))]
+    return setup_limit(SETUPS_NS, times)
+
+
+def setup_limit(setups_ns, times_ns):
+    """The setups, from the shortest that the register captures and every longer one, and their clock-to-Q."""
+    first = len(times_ns)
+    while first > 0 and times_ns[first - 1] is not None:
+        first -= 1
+    if len(times_ns) - first < 2:
+        raise SimulationError("the data-out register captured SO at fewer than two setups")
+    return np.array(setups_ns[first:], dtype=float), np.array(times_ns[first:], dtype=float)
+
+
+def clock_to_q(setups_ns, times_ns, setup_ns):
+    """Clock-to-Q at a setup time, linear between table points and held at its ends.
+
+    A negative setup, SO after STROBE, takes the zero-setup value, and the
+    access then counts from SO.
+    """
+    setups = np.asarray(setups_ns, dtype=float)
+    if len(setups) < 2 or np.any(np.diff(setups) <= 0):
+        raise ValueError("the setup table needs two or more rising setups")
+    return float(np.interp(setup_ns, setups, np.asarray(times_ns, dtype=float)))
 
 
 def sense_time(splits_mv, times_ns, split_mv):
@@ -273,11 +331,16 @@ def sense_time(splits_mv, times_ns, split_mv):
     return float(times[index] + slope * (target - logs[index]))
 
 
-def access_time(t_wl, t_sae, t_strobe, t_cq, split_rate_mv_per_ns, splits_mv, times_ns):
-    """Model access time in ns and the split at SAE in mV."""
+def access_time(t_wl, t_sae, t_strobe, register, split_rate_mv_per_ns, splits_mv, times_ns):
+    """Model access time in ns, the split at SAE in mV and the clock-to-Q used.
+
+    register gives the data-out register's clock-to-Q for a setup time of
+    SO ahead of STROBE, so a late SO costs what it costs the register.
+    """
     split = split_rate_mv_per_ns * (t_sae - t_wl)
     sensed = t_sae + sense_time(splits_mv, times_ns, split)
-    return max(t_strobe, sensed) + t_cq, split
+    t_cq = register(t_strobe - sensed)
+    return max(t_strobe, sensed) + t_cq, split, t_cq
 
 
 def slice_figures(values, expected, vdd):
@@ -327,22 +390,38 @@ def design_sense_time(work_dir):
 def access_figures(work_dir, split_rate_mv_per_ns):
     """Model and slice access times at the signoff corner, and their disagreement."""
     stages = stage_delays(work_dir)
-    splits, times = sense_table(work_dir, stages)
-    model, split = access_time(stages["t_wl_ns"], stages["t_sae_ns"], stages["t_strobe_ns"], stages["t_cq_ns"],
-                               split_rate_mv_per_ns, splits, times)
+    splits, times, so_rise_ns = sense_table(work_dir, stages)
+    setups, rises = setup_table(work_dir, stages, so_rise_ns)
+
+    model, split, t_cq = access_time(stages["t_wl_ns"], stages["t_sae_ns"], stages["t_strobe_ns"],
+                                     lambda setup: stages["t_cq_ns"], split_rate_mv_per_ns, splits, times)
     sense = sense_time(splits, times, split)
+    setup = stages["t_strobe_ns"] - stages["t_sae_ns"] - sense
     figures = {
         "model_access_ns": model,
         "t_wl_ns": stages["t_wl_ns"],
         "t_sae_ns": stages["t_sae_ns"],
         "t_strobe_ns": stages["t_strobe_ns"],
-        "t_cq_ns": stages["t_cq_ns"],
+        "t_cq_ns": t_cq,
         "t_sense_ns": sense,
         "model_so_ns": stages["t_sae_ns"] + sense,
         "split_at_sae_mv": split,
+        "setup_ns": setup,
+        "setup_min_ns": float(setups[0]),
     }
+
+    # Charge a late SO what it costs the data-out register. Below the
+    # shortest setup that it captures, the read fails and no time is given.
+    if setup >= setups[0]:
+        def register(setup_ns):
+            return max(stages["t_cq_fall_ns"], clock_to_q(setups, rises, setup_ns))
+
+        figures["model_access_setup_ns"] = access_time(stages["t_wl_ns"], stages["t_sae_ns"], stages["t_strobe_ns"],
+                                                       register, split_rate_mv_per_ns, splits, times)[0]
     for split_mv, time_ns in zip(splits, times):
         figures[f"t_sense_{int(split_mv)}mv_ns"] = float(time_ns)
+    for setup_ns, time_ns in zip(setups, rises):
+        figures[f"t_cq_setup_{int(round(setup_ns * 1000))}ps_ns"] = float(time_ns)
     figures.update(slice_access(work_dir, stages["loads"]))
     figures["access_error_pct"] = 100 * abs(model - figures["slice_access_ns"]) / figures["slice_access_ns"]
     return figures

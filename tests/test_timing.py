@@ -9,6 +9,12 @@ from model import timing
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "model")
 TABLE_MV = [50.0, 100.0, 200.0, 400.0]
 TABLE_NS = [0.70, 0.60, 0.50, 0.45]
+SETUPS_NS = [0.3, 0.4, 0.6]
+CQ_NS = [0.60, 0.40, 0.30]
+
+
+def SETTLED(setup):
+    return 0.35
 
 
 def read_case(name):
@@ -19,7 +25,7 @@ def read_case(name):
 def stage_values(**changes):
     values = {"wl_first": 0.90e-9, "wl_second": 0.90e-9, "sae_first": 1.20e-9, "sae_second": 1.20e-9,
               "strobe_first": 2.00e-9, "strobe_second": 2.00e-9, "cq_rise": 0.30e-9, "cq_fall": 0.30e-9,
-              "sae_rise_time": 0.35e-9}
+              "sae_rise_time": 0.35e-9, "strobe_rise_time": 0.18e-9}
     values.update(changes)
     return values
 
@@ -35,7 +41,7 @@ def slice_values(**changes):
 # access equation, strobe-limited: the sense is done before STROBE
 def test_access_strobe_limited():
     print("checking a read that STROBE times")
-    model, split = timing.access_time(0.9, 1.2, 2.0, 0.35, 300.0, TABLE_MV, TABLE_NS)
+    model, split, _ = timing.access_time(0.9, 1.2, 2.0, SETTLED, 300.0, TABLE_MV, TABLE_NS)
     assert split == pytest.approx(90.0)
     assert model == pytest.approx(2.35)
 
@@ -43,18 +49,64 @@ def test_access_strobe_limited():
 # access equation, sense-limited: SO comes after STROBE
 def test_access_sense_limited():
     print("checking a read that the amplifier times")
-    model, split = timing.access_time(0.9, 1.2, 1.5, 0.35, 500.0, TABLE_MV, TABLE_NS)
+    model, split, _ = timing.access_time(0.9, 1.2, 1.5, SETTLED, 500.0, TABLE_MV, TABLE_NS)
     assert split == pytest.approx(150.0)
     # 150 mV lies log2(1.5) of the way from 100 to 200 mV
     assert model == pytest.approx(1.2 + 0.60 - 0.10 * 0.5849625 + 0.35)
 
 
+# a late SO costs the register's clock-to-Q at its setup
+def test_access_with_setup_penalty():
+    print("checking a read whose SO lands late")
+    model, _, t_cq = timing.access_time(0.9, 1.2, 2.0, lambda setup: timing.clock_to_q(SETUPS_NS, CQ_NS, setup),
+                                        500.0, TABLE_MV, TABLE_NS)
+    # SO at 1.2 + 0.5415 ns leaves 0.2585 ns, under the table, held at its first point
+    assert t_cq == pytest.approx(0.60)
+    assert model == pytest.approx(2.60)
+    model, _, t_cq = timing.access_time(0.9, 1.2, 2.3, lambda setup: timing.clock_to_q(SETUPS_NS, CQ_NS, setup),
+                                        500.0, TABLE_MV, TABLE_NS)
+    # 0.5585 ns of setup lies 0.1585 of the 0.2 ns from 0.4 to 0.6 ns
+    assert t_cq == pytest.approx(0.32075, abs=1e-4)
+    assert model == pytest.approx(2.62075, abs=1e-4)
+
+
+# setup table: linear between points, held at its ends
+def test_clock_to_q_table():
+    print("checking the setup table")
+    assert timing.clock_to_q(SETUPS_NS, CQ_NS, 0.35) == pytest.approx(0.50)
+    assert timing.clock_to_q(SETUPS_NS, CQ_NS, 0.5) == pytest.approx(0.35)
+    assert timing.clock_to_q(SETUPS_NS, CQ_NS, 2.0) == pytest.approx(0.30)
+    with pytest.raises(ValueError):
+        timing.clock_to_q([0.4, 0.3], [0.4, 0.6], 0.35)
+
+
+# setups that the register missed are cut from the table's short end
+def test_setup_limit_cuts_missed_captures():
+    print("checking setups that the register missed")
+    setups, times = timing.setup_limit([0.1, 0.2, 0.3, 0.4], [None, None, 0.5, 0.3])
+    assert list(setups) == [0.3, 0.4]
+    assert list(times) == [0.5, 0.3]
+    # a capture below a miss does not count
+    setups, _ = timing.setup_limit([0.1, 0.2, 0.3, 0.4], [0.9, None, 0.5, 0.3])
+    assert list(setups) == [0.3, 0.4]
+    with pytest.raises(timing.SimulationError):
+        timing.setup_limit([0.1, 0.2, 0.3], [None, None, 0.3])
+
+
+# a measure that may fail is None, and others still must be there
+def test_parse_optional_measure():
+    print("parsing a log with a measure that may fail")
+    values = timing.parse_measures(read_case("timing_failed_measure.log"), ["access_one"], ["access_zero"])
+    assert values["access_zero"] is None
+    assert values["access_one"] == pytest.approx(2.393818e-9)
+
+
 # the split at SAE follows the rate and the WL-to-SAE time
 def test_split_scales_with_rate_and_time():
     print("checking the split at SAE")
-    _, split = timing.access_time(0.9, 1.2, 2.0, 0.35, 600.0, TABLE_MV, TABLE_NS)
+    _, split, _ = timing.access_time(0.9, 1.2, 2.0, SETTLED, 600.0, TABLE_MV, TABLE_NS)
     assert split == pytest.approx(180.0)
-    _, split = timing.access_time(0.6, 1.2, 2.0, 0.35, 300.0, TABLE_MV, TABLE_NS)
+    _, split, _ = timing.access_time(0.6, 1.2, 2.0, SETTLED, 300.0, TABLE_MV, TABLE_NS)
     assert split == pytest.approx(180.0)
 
 
@@ -62,7 +114,7 @@ def test_split_scales_with_rate_and_time():
 def test_no_split_raises():
     print("checking a wordline after SAE")
     with pytest.raises(ValueError):
-        timing.access_time(1.3, 1.2, 2.0, 0.35, 300.0, TABLE_MV, TABLE_NS)
+        timing.access_time(1.3, 1.2, 2.0, SETTLED, 300.0, TABLE_MV, TABLE_NS)
 
 
 # sense table: exact at its points, log-linear between them
