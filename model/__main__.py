@@ -7,7 +7,7 @@ import time
 
 import numpy as np
 
-from model import blocks, readpath
+from model import blocks, readpath, timing
 
 # Resolve the first 0.1 ns finely, because the split outruns the offset
 # spread within a few tens of picoseconds at every corner.
@@ -45,21 +45,29 @@ def main():
                     f"({column} column, run noise)")
 
     blocks.progress("model: WL-to-SAE time")
-    sense_time_ns = blocks.design_sense_time(environment)
-    blocks.progress(f"model: t_ws_ns {sense_time_ns:.4f} (control and decoder schematic, run sense_time)")
+    sense_time_ns = timing.design_sense_time(str(environment.folder))
+    blocks.progress(f"model: t_ws_ns {sense_time_ns:.4f} (control, decoder and pd_control schematic, "
+                    f"run stage_control)")
+
+    # read access, and the split that resolves SO in time for the register
+    rate = readpath.split_rate(read["read_ua"] * 1e-6, capacitance["cbl_ff"] * 1e-15)
+    blocks.progress("model: read access against the transistor slice")
+    access = timing.access_figures(str(environment.folder), rate * 1e-6)
+    blocks.progress(f"model: access {access['model_access_ns']:.3f} ns, slice {access['slice_access_ns']:.3f} ns "
+                    f"(schematic with the {column} column, run slice_read)")
 
     # evaluate the read path
-    rate = readpath.split_rate(read["read_ua"] * 1e-6, capacitance["cbl_ff"] * 1e-15)
     split = float(readpath.split_at_sense(rate, sense_time_ns * 1e-9))
+    required = access["required_split_mv"] * 1e-3
     sigma = readpath.total_sigma(offset["offset_sigma_mv"] * 1e-3, noise["noise_uv_estimate"] * 1e-6)
     mean = offset["offset_mean_mv"] * 1e-3
-    log10_pfail = float(readpath.log10_failure_probability(split, mean, sigma))
-    goal_time = readpath.sense_time_for(rate, mean, sigma, GOAL_LOG10)
+    log10_pfail = float(readpath.log10_failure_probability(split, mean, sigma, required))
+    goal_time = readpath.sense_time_for(rate, mean, sigma, GOAL_LOG10, required)
 
-    timing_curve = readpath.pfail_against_time(rate, mean, sigma, SENSE_TIMES_NS * 1e-9)
+    timing_curve = readpath.pfail_against_time(rate, mean, sigma, SENSE_TIMES_NS * 1e-9, required)
     supply_curve = readpath.pfail_against_supply(
         np.array(read["read_ua_vs_supply"]) * 1e-6, capacitance["cbl_ff"] * 1e-15,
-        sense_time_ns * 1e-9, mean, sigma)
+        sense_time_ns * 1e-9, mean, sigma, required)
 
     figures = {
         "read_ua": read["read_ua"],
@@ -73,8 +81,20 @@ def main():
         "offset_sigma_mv": offset["offset_sigma_mv"],
         "noise_uv_estimate": noise["noise_uv_estimate"],
         "sigma_total_mv": sigma * 1e3,
+        "required_split_mv": access["required_split_mv"],
         "pfail_log10": log10_pfail,
         "t_ws_at_goal_ps": goal_time * 1e12,
+        "access_error_pct": access["access_error_pct"],
+        "model_access_ns": access["model_access_ns"],
+        "slice_access_ns": access["slice_access_ns"],
+        "t_wl_ns": access["t_wl_ns"],
+        "t_sae_ns": access["t_sae_ns"],
+        "t_strobe_ns": access["t_strobe_ns"],
+        "t_cq_ns": access["t_cq_ns"],
+        "t_sense_ns": access["t_sense_ns"],
+        "setup_ns": access["setup_ns"],
+        "setup_min_ns": access["setup_min_ns"],
+        "slice_split_mv": min(access["slice_split_one_mv"], access["slice_split_zero_mv"]),
     }
     sources = {
         "read_ua": f"{column} column with schematic bias block, transient at each supply (run read)",
@@ -82,7 +102,7 @@ def main():
         "cbl_wire_ff": f"sum of the capacitors on BL in the {column} column's netlist",
         "cbl_ff": f"{column} column, charge drawn by a 100 mV ramp with every wordline low (run cbl)",
         "split_rate_mv_ns": "model, read_ua / cbl_ff",
-        "t_ws_ns": "schematic control and decoder, WL0 50 % to SAE 50 % on the second read from a zero start (run sense_time)",
+        "t_ws_ns": "schematic pd_control, control and decoder loaded by 16 columns, WL 50 % to SAE 50 % (run stage_control)",
         "split_at_sae_mv": "model, split_rate_mv_ns * t_ws_ns",
         "offset_mean_mv": f"{column} column, mismatch runs with seeds "
                           f"{offset['offset_seeds'][0]} to {offset['offset_seeds'][-1]} (runs offset/seed*)",
@@ -90,7 +110,21 @@ def main():
         "noise_uv_estimate": f"estimate: .noise of the {column} column's amplifier at balance, output "
                              f"noise over 1 kHz to 100 GHz over the low-frequency gain (run noise)",
         "sigma_total_mv": "model, offset sigma and noise estimate added in power",
+        "required_split_mv": f"model, the split whose sense time (SAE to SO, {column} column held at four splits, "
+                             f"run stage_sense) meets STROBE less the register's shortest setup (run stage_io)",
         "pfail_log10": "model",
+        "access_error_pct": "model against the slice, |model - slice| / slice",
+        "model_access_ns": "model, max(t_strobe, t_sae + t_sense) + t_cq from the stage runs",
+        "slice_access_ns": f"schematic blocks with the {column} column, CLK 50 % to Q 50 %, slower of a 1 and a 0 "
+                           f"(run slice_read)",
+        "t_wl_ns": "schematic, CLK to WL at 50 % (run stage_control)",
+        "t_sae_ns": "schematic, CLK to SAE at 50 % (run stage_control)",
+        "t_strobe_ns": "schematic, CLK to STROBE at 50 % (run stage_control)",
+        "t_cq_ns": "schematic data-out register, STROBE to Q (run stage_control)",
+        "t_sense_ns": f"{column} column, SAE to SO at the model's split (run stage_sense)",
+        "setup_ns": "model, STROBE less the model's SO time",
+        "setup_min_ns": "schematic data-out register, shortest SO setup it captures (run stage_io)",
+        "slice_split_mv": f"schematic blocks with the {column} column, split at SAE in the slice (run slice_read)",
         "pfail": "model",
         "t_ws_at_goal_ps": "model, shortest t_ws for a pfail of 1e-6 with this corner's other inputs",
     }
@@ -111,14 +145,16 @@ def main():
         "pfail_vs_time": {
             "t_ws_ns": SENSE_TIMES_NS.tolist(),
             "pfail_log10": timing_curve.tolist(),
-            "held": "read current, bitline capacitance, offset and noise at this corner",
+            "held": "read current, bitline capacitance, offset, noise and the required split at this corner; "
+                    "STROBE follows SAE by the design's delay",
         },
+        "access": access,
         "pfail_vs_supply": {
             "vdd": read["supply_v"],
             "read_ua": read["read_ua_vs_supply"],
             "vpre_v": read["vpre_vs_supply"],
             "pfail_log10": supply_curve.tolist(),
-            "held": "bitline capacitance, offset, noise and t_ws at this corner's supply",
+            "held": "bitline capacitance, offset, noise, t_ws and the required split at this corner's supply",
         },
     }
     (environment.folder / "model.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -136,6 +172,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (blocks.SimulationError, ValueError, OSError) as error:
+    except (blocks.SimulationError, timing.SimulationError, ValueError, OSError) as error:
         print(f"model: failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -31,26 +31,29 @@ def total_sigma(offset_sigma, noise_sigma):
     return sigma
 
 
-def log_failure_probability(split, offset_mean, sigma):
+def log_failure_probability(split, offset_mean, sigma, required=0.0):
     """Natural log of the failure probability of one bit.
 
-    A stored 1 puts BL above BLB by dV and fails when the offset exceeds dV.
-    A stored 0 fails when the offset lies below -dV. Both are equally likely:
-    pfail = 0.5 * [Phi(-(dV - mu)/sigma) + Phi(-(dV + mu)/sigma)].
+    A stored 1 puts BL above BLB by dV, and the amplifier sees dV less its
+    offset. The bit fails when what it sees falls below the split dV_min
+    that resolves SO in time for the data-out register, and a stored 0
+    likewise with the sign of dV turned. Both are equally likely:
+    pfail = 0.5 * [Phi(-(dV - mu - dV_min)/sigma) + Phi(-(dV + mu - dV_min)/sigma)].
+    With dV_min = 0 only a wrong decision counts.
     """
     split = np.asarray(split, dtype=float)
-    high = norm.logsf((split - offset_mean) / sigma)
-    low = norm.logsf((split + offset_mean) / sigma)
+    high = norm.logsf((split - offset_mean - required) / sigma)
+    low = norm.logsf((split + offset_mean - required) / sigma)
     return math.log(0.5) + np.logaddexp(high, low)
 
 
-def failure_probability(split, offset_mean, sigma):
+def failure_probability(split, offset_mean, sigma, required=0.0):
     """pfail per bit; may round to zero below about 1e-308, see log10_failure_probability"""
-    return np.exp(log_failure_probability(split, offset_mean, sigma))
+    return np.exp(log_failure_probability(split, offset_mean, sigma, required))
 
 
-def log10_failure_probability(split, offset_mean, sigma):
-    return log_failure_probability(split, offset_mean, sigma) / LN10
+def log10_failure_probability(split, offset_mean, sigma, required=0.0):
+    return log_failure_probability(split, offset_mean, sigma, required) / LN10
 
 
 def format_probability(log10_value):
@@ -63,22 +66,22 @@ def format_probability(log10_value):
     return f"{mantissa:.2f}e{exponent:+03d}"
 
 
-def pfail_against_time(rate, offset_mean, sigma, times):
+def pfail_against_time(rate, offset_mean, sigma, times, required=0.0):
     splits = split_at_sense(rate, times)
-    return log10_failure_probability(splits, offset_mean, sigma)
+    return log10_failure_probability(splits, offset_mean, sigma, required)
 
 
-def pfail_against_supply(read_currents, bitline_capacitance, sense_time, offset_mean, sigma):
+def pfail_against_supply(read_currents, bitline_capacitance, sense_time, offset_mean, sigma, required=0.0):
     rates = np.asarray(read_currents, dtype=float) / bitline_capacitance
-    return log10_failure_probability(rates * sense_time, offset_mean, sigma)
+    return log10_failure_probability(rates * sense_time, offset_mean, sigma, required)
 
 
-def sense_time_for(rate, offset_mean, sigma, log10_goal):
+def sense_time_for(rate, offset_mean, sigma, log10_goal, required=0.0):
     """Shortest t_ws at which pfail falls to 10**log10_goal"""
     def excess(sense_time):
-        return float(log10_failure_probability(rate * sense_time, offset_mean, sigma)) - log10_goal
+        return float(log10_failure_probability(rate * sense_time, offset_mean, sigma, required)) - log10_goal
 
     if excess(0.0) <= 0:
         return 0.0
-    longest = (abs(offset_mean) + 60 * sigma) / rate
+    longest = (abs(offset_mean) + required + 60 * sigma) / rate
     return brentq(excess, 0.0, longest, xtol=1e-16, rtol=1e-10)

@@ -331,6 +331,31 @@ def sense_time(splits_mv, times_ns, split_mv):
     return float(times[index] + slope * (target - logs[index]))
 
 
+def required_split(splits_mv, times_ns, available_ns, smallest_mv=0.1, largest_mv=5000.0):
+    """Least split in mV whose sense time fits in available_ns, from the sense table.
+
+    The table's log-linear ends are extended, so a split far below the table
+    is an estimate. A budget that even the largest split misses gives inf.
+    """
+    def excess(split_mv):
+        return sense_time(splits_mv, times_ns, split_mv) - available_ns
+
+    if excess(smallest_mv) <= 0:
+        return smallest_mv
+    if excess(largest_mv) > 0:
+        return math.inf
+    low, high = smallest_mv, largest_mv
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1 + 1e-9:
+            break
+    return high
+
+
 def access_time(t_wl, t_sae, t_strobe, register, split_rate_mv_per_ns, splits_mv, times_ns):
     """Model access time in ns, the split at SAE in mV and the clock-to-Q used.
 
@@ -408,6 +433,7 @@ def access_figures(work_dir, split_rate_mv_per_ns):
         "split_at_sae_mv": split,
         "setup_ns": setup,
         "setup_min_ns": float(setups[0]),
+        "required_split_mv": required_split(splits, times, stages["t_strobe_ns"] - float(setups[0]) - stages["t_sae_ns"]),
     }
 
     # Charge a late SO what it costs the data-out register. Below the

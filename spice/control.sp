@@ -112,16 +112,18 @@ XNG4 ng3 end_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ two in series, latch the st
 * tap_write the write end. SAE fires at 156 mV of split or more at ss_cold,
 * where the split is least, and a read ends one minimum stage after STROBE,
 * so the low bitline swings less and VPRE has less to recover. STROBE then
-* waits about 0.85 ns at ss_cold, because the extracted amplifier and the
-* data-out register's setup need it at that split. It takes two stages,
-* because three whole-macro runs with one stage at L = 2.4 um stopped with
-* 'timestep too small' just as that stage switched. The write end moved out
-* by a stage of its own, because an earlier SAE shortens every later tap.
+* waits about 1.03 ns at ss_cold, so SO reaches the data-out register some
+* 0.5 ns ahead of it where the register needs 0.3 ns. At 1.2 um a stage the
+* read-path model's slice left SO under 0.03 ns of margin at ss_cold. It
+* takes two stages, because three whole-macro runs with one stage at
+* L = 2.4 um stopped with 'timestep too small' just as that stage switched.
+* The write end moved out by a stage of its own, because an earlier SAE
+* shortens every later tap.
 Xtap_wl go tap_wl VDDP VDD VSS control_delay length=0.13u
 Xtap_sae1 tap_wl sae_mid VDDP VDD VSS control_delay length=0.5u
 Xtap_sae2 sae_mid tap_sae VDDP VDD VSS control_delay length=0.5u
-Xtap_strobe1 tap_sae strobe_mid VDDP VDD VSS control_delay length=1.2u
-Xtap_strobe2 strobe_mid tap_strobe VDDP VDD VSS control_delay length=1.2u
+Xtap_strobe1 tap_sae strobe_mid VDDP VDD VSS control_delay length=1.6u
+Xtap_strobe2 strobe_mid tap_strobe VDDP VDD VSS control_delay length=1.6u
 Xtap_read tap_strobe tap_read VDDP VDD VSS control_delay length=0.13u
 Xtap_write tap_read tap_write VDDP VDD VSS control_delay length=0.5u
 

@@ -195,3 +195,10 @@ def test_sense_time_for_goal():
     # a mean offset needs a longer time
     assert readpath.sense_time_for(1e9, 2e-3, 1e-3, -6) > sense_time
     assert readpath.sense_time_for(1e9, 0.0, 1e-3, 0) == 0.0
+
+
+def test_required_split_moves_the_threshold():
+    # with dV_min equal to dV a stored 1 fails half the time, and a stored 0 as well
+    assert float(readpath.failure_probability(0.2, 0.0, 3e-3, required=0.2)) == pytest.approx(0.5)
+    assert float(readpath.failure_probability(0.2, 0.0, 3e-3, required=0.1)) < 1e-100
+    assert float(readpath.failure_probability(0.2, 0.0, 3e-3, required=0.3)) == pytest.approx(1.0)

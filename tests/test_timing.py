@@ -272,3 +272,12 @@ def test_main_without_run_folder_fails(monkeypatch):
     print("checking the command without a run folder")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert timing.main() == 1
+
+
+def test_required_split_inverts_the_sense_table():
+    splits = [50.0, 100.0, 200.0, 400.0]
+    times = [0.6, 0.45, 0.35, 0.28]
+    assert timing.required_split(splits, times, 0.45) == pytest.approx(100.0, rel=1e-6)
+    assert timing.sense_time(splits, times, timing.required_split(splits, times, 0.4)) == pytest.approx(0.4, abs=1e-9)
+    assert timing.required_split(splits, times, 5.0) == pytest.approx(0.1)
+    assert timing.required_split(splits, times, 0.01) == float("inf")
