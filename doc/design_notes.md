@@ -86,3 +86,46 @@ Each entry is a failure met while the first cut was built, with its cause and th
 - **The wake bench's step could not grow while the clock ran.** With a 20 ns cap the step in power-down averaged 0.29 ns, held down by the clock's edges, and the run at ss_cold stopped at 1033.7 ns with 'timestep too small'. The host now stops the clock from 20 ns after entry to 250 ns before release, so pd_ua is still averaged with a running clock, and the wake deck's cap is 1 ns. At tt, on a loaded machine, that run took 718 s of CPU against 1055 s with the 0.2 ns cap, and no cell changed state in either. The wake bench now saves every cell and fails a run in which any cell changes state.
 - **A 1 ns cap does not speed the pattern bench.** At tt it used 1037 s of CPU up to 690 ns, as much as the 0.2 ns cap, because the step is held by the accesses themselves, and at ss_cold it stopped at 41.8 ns. The pattern and active decks keep the 0.2 ns cap.
 - **Whole-macro runs stopped again after the power-down revision and the sense timing.** The first `signoff run` with every change of this step (commit 0f12831 and its successors, wake deck at a 1 ns cap) stopped five of its eleven whole-macro runs with 'timestep too small': the wake runs at tt (1028.8 ns), ss_cold (1021.4 ns) and ff_hot (2238.3 ns) and the pattern runs at ff_hot (246.4 ns) and sf_hot (367.3 ns). The stops were deterministic: abstol, vntol and gmin left the wake run at tt stopping at exactly 1028.8 ns, and a copy with the schematic column stopped at 1049 ns. A saved-everything run up to the stop showed no NaN and no node out of range, only a 0.46 ns step across a 0.5 V edge just before it. The wake deck went back to the 0.2 ns cap (tt and ss_cold then ran to the end), and the single STROBE stage at L = 2.4 um, which was switching at three of the stops, became two stages at 1.2 um (pattern at sf_hot and ff_hot then ran to the end). The next CI run (commit 9c661cd) stopped the pattern runs at ss_cold and sf_hot at the same write, 447.13 and 447.09 ns; with a 0.15 ns cap both ran past it, and so did sf_hot with reltol = 5e-4. The pattern deck now caps the step at 0.15 ns.
+
+## Read-path model
+
+- **The model found the data-out register short of setup at ss_cold.** The first model run placed SO only 0.28 ns ahead of STROBE in the read-path slice at ss_cold, where the register's own run (stage_io) captures SO at 0.30 ns of setup and misses it at 0.25 ns, and clock-to-Q rises steeply near that edge. The whole macro read every bit, but it is slower than the slice because the other fifteen amplifiers draw on VDDP, which delays SO further. The two tap_strobe stages went from L = 1.2 um to 1.6 um. STROBE then comes 1.03 ns after SAE at ss_cold, the model's SO leads it by 0.52 ns, and the slice's access grows from 2.39 to 2.69 ns (model runs at ss_cold, schematic blocks with the extracted column).
+- **A late SO is a failed read.** The first failure model counted only a wrong decision of the amplifier. It now takes the split that resolves SO in time for the register's shortest setup (required_split_mv, from the amplifier's SAE-to-SO times at four held splits) as the threshold that the split less the offset must clear.
+- **The model's split is optimistic.** It takes the full static read current from the wordline's 50 % point, so at ss_cold it predicts 256 mV at SAE where the slice develops 179 mV. The access figure does not rest on it, because STROBE sets the access at every corner, and pfail stays far below its goal either way.
+- **The read cell was metastable in a DC sweep.** The bias block's operating point needs gmin stepping, which left the read cell at 0.51 V on both nodes at ss_cold despite its nodesets. The read current is taken from a 1 ns transient at each supply, from .ic states.
+- **.noise wrote nothing** with a save list that left out the noise vectors. The noise deck saves every vector.
+- **The control block's operating point does not converge,** and the transient that ngspice falls back on leaves its latches undefined. The stage and slice decks start in power-down and release PD at 0.3 ns, as the macro benches do, and READY_S rises after the first edge, as the sequencer's does with WAKE at 0. With READY_S tied high, HOLD fell while VDDP was still rising, which gave a stray STROBE on an idle edge.
+- **A split held from the operating point pre-steered the amplifier.** The sense deck steps the split in at the wordline's time, and the sense time is SO at 50 % less SAE at 50 %.
+- **ngspice run outside signoff found no PSP models.** The model's decks write their own .spiceinit (one thread, the kit's OSDI files) into their folder.
+- **pfail underflows a double.** It is printed from its logarithm in e-notation, with pfail_log10 beside it.
+- **Every name = value line that a command prints becomes a figure.** Progress lines go to stderr or carry no equals sign.
+
+The planted input-pair fault (the pair at L = 0.13 um with 1.4 um fingers, in the schematic and the layout) moves the model at tt as follows, in two model runs of commit ed3e648 with the patch applied and without it (schematic blocks, extracted column):
+
+| Figure | As designed | With the fault |
+|---|---|---|
+| offset sigma, 20 seeds | 3.54 mV | 10.9 mV |
+| offset mean | 0.11 mV | -4.55 mV |
+| noise, estimate | 221 uV | 304 uV |
+| bitline capacitance | 36.6 fF | 28.8 fF |
+| pfail at the design's sense timing | 1e-2541 | 1e-430 |
+| shortest WL-to-SAE time for 1e-6 | 12.9 ps | 28.1 ps |
+
+The offset bench with 30 samples gives 8.32 mV sigma with the fault against 8 (3.18 mV as designed), so offset_sigma catches it by 4 %. The project's row model_offset_sigma holds the model's own offset figure to the same 8 mV at tt and catches it at 10.9 mV.
+
+## Wake sequencer
+
+- **A release while CLK is high clips a pulse onto the sequencer clock.** The clock gate's latch is transparent while its clock input is low, and that input is CLK gated by not PD, so a release in CLK's high phase passes the rest of that phase as a short pulse. It arrives 0.2 to 0.4 ns before the reset releases, so the flip-flops ignore it. The logic bench judges only the edges that reach the flip-flops with their reset released, and counts every one of those that is shorter than a full phase.
+- **pd_control's delays as bench parameters.** benches/pd_timing.sp gives the reset release 0.80 ns after PD falls at ss_cold and 0.48 ns at ff_hot, CLK to the sequencer clock 0.44 and 0.22 ns, and PD to the gate's enable 0.084 and 0.055 ns (schematic with the synthesised sequencer). The logic bench runs with both sets, and a release 1 ns or more ahead of an edge leaves the reset 0.64 to 0.74 ns ahead of the gated edge, against a recovery of at most 0.4 ns in the kit's slow Liberty.
+- **The stock power grid failed on a small core** (PDN-0185): its TopMetal1 straps did not fit a 36 um core set by utilisation. The flow uses a fixed 60 by 60 um core in a 95 by 95 um die.
+- **Recovery failed without credit for the clock gate's delay.** Taking the reset release as only 0.2 ns ahead of the edge gave -0.16 ns at the slow corner. The SDC takes the measured 0.58 ns lead, rounded down to 0.5 ns, so the recovery margin rests on the clock gate's own delay.
+- **The platform reads the synthesis clock period from the SDC's text,** from `set clk_period` or a literal `-period`. A period in a variable of another name gave 0 ps.
+- **Hold repair added four delay cells on the static WAKE inputs,** because their least input delay of 0 meets about 0.11 ns of clock latency at the fast corner. They stay, so those ports keep their hold check.
+
+## Reference net
+
+- **The wake does not depend on the IREF net's capacitance.** With the reference steered into a dummy diode in power-down, the wake bench at ss_cold gave 17.09 ns with 2 pF and 20 pF on IREF and 17.08 ns with 200 pF, against 17.09 ns with 200 fF, and kept all 512 bits. At ff_hot 20 pF gave 16.12 ns, as 200 fF did. These runs were made on copies of the CI run's decks of commit 36812ec with only the IREF capacitor changed, outside CI (schematic, extracted column).
+
+## Corner crossings
+
+- **VSSA under its window at sf_cold, three recorded attempts.** The settled VSSA is 233 mV at sf_cold, where the fast PMOS diode of the clamp takes the most current. In the vssa bench (schematic): (1) the PMOS diode at L = 0.7 um instead of 0.5 um gave 237 mV at sf_cold but 352 mV at ff_hot, over the window's top; (2) a thick-oxide NMOS diode (1 um by 0.45 um) in place of the four-device stack gave 233 mV at sf_cold and 376 mV at ff_hot, because it hardly conducts at 0.3 V; (3) a stack of three devices with the PMOS diode at L = 1 um gave 242 mV at sf_cold, 260 mV at tt and 348 mV at ff_hot. Over the five corners and the crossings the settled level spans about 120 mV, more than the 100 mV window, because the array's leakage and the clamp's sink do not follow temperature and the PMOS-NMOS skew alike. The clamp is kept as it was.
