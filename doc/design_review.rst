@@ -61,12 +61,12 @@ Findings DR-1 to DR-12 come from the review of the plan, made from the requireme
      - RESET_B and the clock-gate enable share the PD tree, so a release just before an edge violates recovery and READY comes a cycle late.
      - medium
      - The kit's latch-based clock gate, a separate RESET_B buffer, and PD released at least 1 ns before a rising edge.
-     - wake bench releases 1 ns before a rising edge at every corner. Covered now. The Icarus sweep of the release offset and the flow's recovery and removal timing come with the sequencer's bench and flow.
+     - wake bench releases 1 ns before a rising edge at every corner. The logic bench sweeps the release over a whole period in 0.25 ns steps at every WAKE setting and PD entry phase, on the RTL and the synthesised netlist with pd_control's delays at ss_cold and ff_hot (logic_checks, logic_failures). The flow times recovery and removal of the sequencer's reset at the slow and fast corners (flow_setup, flow_hold). Covered now.
    * - DR-11
      - A large always-on sequencer and precharge devices leaking from the held bitlines into a MOS decoupling capacitor put power-down current over 1 uA.
      - high
      - Sequencer under 200 MOS, VPRE held at VDD in power-down, MIM decoupling, budget from the measured current of each domain.
-     - wake bench's pd_ua at ff_hot with the current of each domain. Covered now. The sequencer's own leakage run comes later.
+     - wake bench's pd_ua at ff_hot with the current of each domain, and the sequencer's own current behind its header held to 0.05 uA at ff_hot by the project row dr11_sequencer_leakage. Covered now.
    * - DR-12
      - Eleven whole-macro runs of 3,000 PSP devices, and a model that reruns the macro, push CI past its time.
      - high
