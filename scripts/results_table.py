@@ -11,6 +11,22 @@ BEGIN = "<!-- results table: written by scripts/results_table.py -->"
 END = "<!-- end of results table -->"
 STATUS = {"pass": "met", "fail": "missed", "open": "open", "n/a": "n/a"}
 
+# where each bench's figures come from
+SOURCES = {
+    "pattern": "schematic, extracted column",
+    "active": "schematic, extracted column",
+    "wake": "schematic, extracted column",
+    "offset": "schematic bias, extracted column",
+    "sa_bias": "schematic, extracted column",
+    "butterfly": "schematic",
+    "cell_mc": "schematic",
+    "rail_loop": "schematic",
+    "vssa": "schematic",
+    "model": "model, from block runs of the schematic and the extracted column",
+    "logic": "RTL and gate netlist in Icarus",
+    "flow": "routed layout, OpenSTA",
+}
+
 
 def rows_of(config):
     """Every [[spec]] row, from the configuration and its includes."""
@@ -25,7 +41,7 @@ def rows_of(config):
 
 
 def table(report, rows, pending):
-    lines = ["| Row | What it holds | Result | Status |", "|---|---|---|---|"]
+    lines = ["| Row | What it holds | Result | Source | Status |", "|---|---|---|---|---|"]
     for item in report["checks"]["spec"]["items"]:
         name = item["name"]
         status = STATUS.get(item["status"], item["status"])
@@ -35,9 +51,13 @@ def table(report, rows, pending):
         elif status == "missed" and any(key.endswith(f":{name}") for key in pending):
             status = "missed, in signoff/pending"
         text = item.get("text", "").replace("|", "/")
-        lines.append(f"| {name} | {row.get('about', '')} | {text} | {status} |")
+        bench = row.get("figure", "").split(".")[0]
+        source = SOURCES.get(bench)
+        if source is None:
+            raise SystemExit(f"results_table: no source is known for the bench of row {name}")
+        lines.append(f"| {name} | {row.get('about', '')} | {text} | {source} | {status} |")
     for item in report["checks"].get("faults", {}).get("items", []):
-        lines.append(f"| fault {item['name']} | planted fault | {item.get('text', '')} | "
+        lines.append(f"| fault {item['name']} | planted fault | {item.get('text', '')} | | "
                      f"{'caught' if item['status'] == 'pass' else 'not caught'} |")
     return "\n".join(lines)
 
