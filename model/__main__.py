@@ -45,29 +45,37 @@ def main():
                     f"({column} column, run noise)")
 
     blocks.progress("model: WL-to-SAE time")
+    stages = timing.stage_delays(str(environment.folder))
     sense_time_ns = timing.design_sense_time(str(environment.folder))
     blocks.progress(f"model: t_ws_ns {sense_time_ns:.4f} (control, decoder and pd_control schematic, "
                     f"run stage_control)")
 
-    # read access, and the split that resolves SO in time for the register
+    # split onset behind the decoder's wordline edge
     rate = readpath.split_rate(read["read_ua"] * 1e-6, capacitance["cbl_ff"] * 1e-15)
+    blocks.progress("model: split at the sense time with the decoder's wordline edge")
+    onset_run = blocks.split_onset(environment, stages["wl_rise_ns"], sense_time_ns)
+    onset = readpath.onset_time(rate, sense_time_ns * 1e-9, onset_run["split_onset_mv"] * 1e-3)
+    blocks.progress(f"model: split {onset_run['split_onset_mv']:.1f} mV at t_ws, onset {onset * 1e12:.1f} ps "
+                    f"({column} column, run onset)")
+
+    # read access, and the split that resolves SO in time for the register
     blocks.progress("model: read access against the transistor slice")
-    access = timing.access_figures(str(environment.folder), rate * 1e-6)
+    access = timing.access_figures(str(environment.folder), rate * 1e-6, onset * 1e9)
     blocks.progress(f"model: access {access['model_access_ns']:.3f} ns, slice {access['slice_access_ns']:.3f} ns "
                     f"(schematic with the {column} column, run slice_read)")
 
     # evaluate the read path
-    split = float(readpath.split_at_sense(rate, sense_time_ns * 1e-9))
+    split = float(readpath.split_at_sense(rate, sense_time_ns * 1e-9, onset))
     required = access["required_split_mv"] * 1e-3
     sigma = readpath.total_sigma(offset["offset_sigma_mv"] * 1e-3, noise["noise_uv_estimate"] * 1e-6)
     mean = offset["offset_mean_mv"] * 1e-3
     log10_pfail = float(readpath.log10_failure_probability(split, mean, sigma, required))
-    goal_time = readpath.sense_time_for(rate, mean, sigma, GOAL_LOG10, required)
+    goal_time = readpath.sense_time_for(rate, mean, sigma, GOAL_LOG10, required, onset)
 
-    timing_curve = readpath.pfail_against_time(rate, mean, sigma, SENSE_TIMES_NS * 1e-9, required)
+    timing_curve = readpath.pfail_against_time(rate, mean, sigma, SENSE_TIMES_NS * 1e-9, required, onset)
     supply_curve = readpath.pfail_against_supply(
         np.array(read["read_ua_vs_supply"]) * 1e-6, capacitance["cbl_ff"] * 1e-15,
-        sense_time_ns * 1e-9, mean, sigma, required)
+        sense_time_ns * 1e-9, mean, sigma, required, onset)
 
     figures = {
         "read_ua": read["read_ua"],
@@ -76,6 +84,8 @@ def main():
         "cbl_ff": capacitance["cbl_ff"],
         "split_rate_mv_ns": rate * 1e-6,
         "t_ws_ns": sense_time_ns,
+        "wl_rise_ns": access["wl_rise_ns"],
+        "onset_ps": onset * 1e12,
         "split_at_sae_mv": split * 1e3,
         "offset_mean_mv": offset["offset_mean_mv"],
         "offset_sigma_mv": offset["offset_sigma_mv"],
@@ -103,7 +113,10 @@ def main():
         "cbl_ff": f"{column} column, charge drawn by a 100 mV ramp with every wordline low (run cbl)",
         "split_rate_mv_ns": "model, read_ua / cbl_ff",
         "t_ws_ns": "schematic pd_control, control and decoder loaded by 16 columns, WL 50 % to SAE 50 % (run stage_control)",
-        "split_at_sae_mv": "model, split_rate_mv_ns * t_ws_ns",
+        "wl_rise_ns": "schematic decoder loaded by 16 columns, wordline 10 % to 90 % (run stage_control)",
+        "onset_ps": f"model, t_ws less the split of a {column} column read with a wordline of that edge "
+                    f"(run onset) over the split rate",
+        "split_at_sae_mv": "model, split_rate_mv_ns * (t_ws_ns - onset)",
         "offset_mean_mv": f"{column} column, mismatch runs with seeds "
                           f"{offset['offset_seeds'][0]} to {offset['offset_seeds'][-1]} (runs offset/seed*)",
         "offset_sigma_mv": f"{column} column, same mismatch runs",

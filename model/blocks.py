@@ -210,6 +210,51 @@ echo "points = {len(supply_points())}"
     }
 
 
+# c) split onset
+
+def split_onset(environment, wordline_rise_ns, sense_time_ns):
+    """Split at the design's sense time in a precharged column with a ramped wordline
+
+    The static read current flows only once the wordline is well up, so the
+    split lags r * t_ws. The deck reads row 0 with a wordline that rises as
+    fast as the decoder's, and returns the split and its time from the
+    wordline's 50 % point.
+    """
+    ramp_ns = wordline_rise_ns / 0.8
+    start_ns = 1.2
+    middle_ns = start_ns + ramp_ns / 2
+    text = deck_head("model split onset: row 0 read from a precharged column", environment)
+    text += "Vdd vdd 0 {vdd}\n\n" + BIAS + "\n"
+    text += "* precharge to the rail, then release it before the wordline rises\n"
+    text += "Vpre pre_b 0 pwl(0 0 1n 0 1.05n {vdd})\n"
+    text += f"Vwl wl0 0 pwl(0 0 {start_ns}n 0 {start_ns + ramp_ns:.4f}n {{vdd}})\n\n"
+    text += "Xcol bl blb wl0 " + " ".join(["0"] * 15) + " pre_b vdd vpre 0 0 0 0 vbn so vdd vdd vssa 0 column\n"
+    text += cell_states("xcol", 0) + "\n"
+    text += f""".options method=gear reltol=1e-4
+
+.control
+save v(bl) v(blb) v(wl0) v(xcol.xcell0_q) v(xcol.xcell0_qb)
+tran 5p {middle_ns + sense_time_ns + 0.3:.4f}n
+let split = v(blb) - v(bl)
+meas tran split_at_sense find split at={(middle_ns + sense_time_ns) * 1e-9:.6g}
+meas tran q_end find v(xcol.xcell0_q) at={(middle_ns + sense_time_ns) * 1e-9:.6g}
+meas tran qb_end find v(xcol.xcell0_qb) at={(middle_ns + sense_time_ns) * 1e-9:.6g}
+let split_mv = 1000*split_at_sense
+echo "split_mv = $&split_mv"
+let cell_margin = qb_end - q_end
+echo "cell_margin = $&cell_margin"
+.endc
+
+.end
+"""
+    _, values = run_deck(environment.folder, "onset", text, ["split_mv", "cell_margin"])
+    if values["cell_margin"] <= 0:
+        raise SimulationError("onset deck: the read cell lost its 0")
+    if values["split_mv"] <= 0:
+        raise SimulationError(f"onset deck: no split at the sense time ({values['split_mv']:.1f} mV)")
+    return {"split_onset_mv": values["split_mv"], "wordline_rise_ns": wordline_rise_ns}
+
+
 # b) bitline capacitance
 
 _SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,

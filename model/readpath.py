@@ -16,9 +16,16 @@ def split_rate(read_current, bitline_capacitance):
     return read_current / bitline_capacitance
 
 
-def split_at_sense(rate, sense_time):
-    """Split at SAE, dV = r * t_ws"""
-    return rate * np.asarray(sense_time, dtype=float)
+def split_at_sense(rate, sense_time, onset=0.0):
+    """Split at SAE, dV = r * (t_ws - t_on), none before the onset"""
+    return rate * np.maximum(np.asarray(sense_time, dtype=float) - onset, 0.0)
+
+
+def onset_time(rate, sense_time, split):
+    """Onset t_on that puts the split measured at t_ws on the line r * (t - t_on)"""
+    if rate <= 0 or split <= 0:
+        raise ValueError("split rate and measured split must be positive")
+    return sense_time - split / rate
 
 
 def total_sigma(offset_sigma, noise_sigma):
@@ -66,22 +73,25 @@ def format_probability(log10_value):
     return f"{mantissa:.2f}e{exponent:+03d}"
 
 
-def pfail_against_time(rate, offset_mean, sigma, times, required=0.0):
-    splits = split_at_sense(rate, times)
+def pfail_against_time(rate, offset_mean, sigma, times, required=0.0, onset=0.0):
+    splits = split_at_sense(rate, times, onset)
     return log10_failure_probability(splits, offset_mean, sigma, required)
 
 
-def pfail_against_supply(read_currents, bitline_capacitance, sense_time, offset_mean, sigma, required=0.0):
+def pfail_against_supply(read_currents, bitline_capacitance, sense_time, offset_mean, sigma, required=0.0,
+                         onset=0.0):
     rates = np.asarray(read_currents, dtype=float) / bitline_capacitance
-    return log10_failure_probability(rates * sense_time, offset_mean, sigma, required)
+    return log10_failure_probability(rates * max(sense_time - onset, 0.0), offset_mean, sigma, required)
 
 
-def sense_time_for(rate, offset_mean, sigma, log10_goal, required=0.0):
+def sense_time_for(rate, offset_mean, sigma, log10_goal, required=0.0, onset=0.0):
     """Shortest t_ws at which pfail falls to 10**log10_goal"""
     def excess(sense_time):
-        return float(log10_failure_probability(rate * sense_time, offset_mean, sigma, required)) - log10_goal
+        split = float(split_at_sense(rate, sense_time, onset))
+        return float(log10_failure_probability(split, offset_mean, sigma, required)) - log10_goal
 
-    if excess(0.0) <= 0:
-        return 0.0
-    longest = (abs(offset_mean) + required + 60 * sigma) / rate
-    return brentq(excess, 0.0, longest, xtol=1e-16, rtol=1e-10)
+    start = max(onset, 0.0)
+    if excess(start) <= 0:
+        return start
+    longest = start + (abs(offset_mean) + required + 60 * sigma) / rate
+    return brentq(excess, start, longest, xtol=1e-16, rtol=1e-10)

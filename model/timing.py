@@ -44,7 +44,7 @@ WIRED_NETS = ("so", "dw", "dwb", "ar0", "ar1", "ar2", "ar3", "vpre", "vbn", "sae
               "dclk", "wlen", "hold", "pdx", "pdx_b", "wsel0", "wsel1")
 
 STAGE_MEASURES = ("wl_first", "wl_second", "sae_first", "sae_second", "strobe_first", "strobe_second",
-                  "cq_rise", "cq_fall", "sae_rise_time", "strobe_rise_time")
+                  "cq_rise", "cq_fall", "sae_rise_time", "strobe_rise_time", "wl_rise_time")
 SLICE_MEASURES = ("access_one", "access_zero", "wl_one", "sae_one", "strobe_one", "so_one",
                   "split_one", "split_zero", "rail_gap_one", "rail_gap_zero")
 
@@ -217,6 +217,7 @@ def stage_figures(values):
         "t_cq_ns": max(ns["cq_rise"], ns["cq_fall"]),
         "t_cq_fall_ns": ns["cq_fall"],
         "sae_rise_ns": ns["sae_rise_time"],
+        "wl_rise_ns": ns["wl_rise_time"],
         "strobe_rise_ns": ns["strobe_rise_time"],
     }
 
@@ -356,13 +357,14 @@ def required_split(splits_mv, times_ns, available_ns, smallest_mv=0.1, largest_m
     return high
 
 
-def access_time(t_wl, t_sae, t_strobe, register, split_rate_mv_per_ns, splits_mv, times_ns):
+def access_time(t_wl, t_sae, t_strobe, register, split_rate_mv_per_ns, splits_mv, times_ns, onset_ns=0.0):
     """Model access time in ns, the split at SAE in mV and the clock-to-Q used.
 
     register gives the data-out register's clock-to-Q for a setup time of
-    SO ahead of STROBE, so a late SO costs what it costs the register.
+    SO ahead of STROBE, so a late SO costs what it costs the register. The
+    split grows from onset_ns after the wordline's 50 % point.
     """
-    split = split_rate_mv_per_ns * (t_sae - t_wl)
+    split = split_rate_mv_per_ns * max(t_sae - t_wl - onset_ns, 0.0)
     sensed = t_sae + sense_time(splits_mv, times_ns, split)
     t_cq = register(t_strobe - sensed)
     return max(t_strobe, sensed) + t_cq, split, t_cq
@@ -412,14 +414,14 @@ def design_sense_time(work_dir):
     return stages["t_sae_ns"] - stages["t_wl_ns"]
 
 
-def access_figures(work_dir, split_rate_mv_per_ns):
+def access_figures(work_dir, split_rate_mv_per_ns, onset_ns=0.0):
     """Model and slice access times at the signoff corner, and their disagreement."""
     stages = stage_delays(work_dir)
     splits, times, so_rise_ns = sense_table(work_dir, stages)
     setups, rises = setup_table(work_dir, stages, so_rise_ns)
 
     model, split, t_cq = access_time(stages["t_wl_ns"], stages["t_sae_ns"], stages["t_strobe_ns"],
-                                     lambda setup: stages["t_cq_ns"], split_rate_mv_per_ns, splits, times)
+                                     lambda setup: stages["t_cq_ns"], split_rate_mv_per_ns, splits, times, onset_ns)
     sense = sense_time(splits, times, split)
     setup = stages["t_strobe_ns"] - stages["t_sae_ns"] - sense
     figures = {
@@ -427,6 +429,7 @@ def access_figures(work_dir, split_rate_mv_per_ns):
         "t_wl_ns": stages["t_wl_ns"],
         "t_sae_ns": stages["t_sae_ns"],
         "t_strobe_ns": stages["t_strobe_ns"],
+        "wl_rise_ns": stages["wl_rise_ns"],
         "t_cq_ns": t_cq,
         "t_sense_ns": sense,
         "model_so_ns": stages["t_sae_ns"] + sense,
@@ -443,7 +446,7 @@ def access_figures(work_dir, split_rate_mv_per_ns):
             return max(stages["t_cq_fall_ns"], clock_to_q(setups, rises, setup_ns))
 
         figures["model_access_setup_ns"] = access_time(stages["t_wl_ns"], stages["t_sae_ns"], stages["t_strobe_ns"],
-                                                       register, split_rate_mv_per_ns, splits, times)[0]
+                                                       register, split_rate_mv_per_ns, splits, times, onset_ns)[0]
     for split_mv, time_ns in zip(splits, times):
         figures[f"t_sense_{int(split_mv)}mv_ns"] = float(time_ns)
     for setup_ns, time_ns in zip(setups, rises):

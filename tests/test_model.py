@@ -202,3 +202,12 @@ def test_required_split_moves_the_threshold():
     assert float(readpath.failure_probability(0.2, 0.0, 3e-3, required=0.2)) == pytest.approx(0.5)
     assert float(readpath.failure_probability(0.2, 0.0, 3e-3, required=0.1)) < 1e-100
     assert float(readpath.failure_probability(0.2, 0.0, 3e-3, required=0.3)) == pytest.approx(1.0)
+
+
+def test_onset_delays_the_split():
+    rate = 1e9
+    onset = readpath.onset_time(rate, 0.3e-9, 0.2)
+    assert onset == pytest.approx(0.1e-9)
+    assert float(readpath.split_at_sense(rate, 0.3e-9, onset)) == pytest.approx(0.2)
+    assert float(readpath.split_at_sense(rate, 0.05e-9, onset)) == 0.0
+    assert readpath.sense_time_for(rate, 0.0, 1e-3, -6, onset=onset) > readpath.sense_time_for(rate, 0.0, 1e-3, -6)

@@ -25,7 +25,7 @@ def read_case(name):
 def stage_values(**changes):
     values = {"wl_first": 0.90e-9, "wl_second": 0.90e-9, "sae_first": 1.20e-9, "sae_second": 1.20e-9,
               "strobe_first": 2.00e-9, "strobe_second": 2.00e-9, "cq_rise": 0.30e-9, "cq_fall": 0.30e-9,
-              "sae_rise_time": 0.35e-9, "strobe_rise_time": 0.18e-9}
+              "sae_rise_time": 0.35e-9, "strobe_rise_time": 0.18e-9, "wl_rise_time": 0.14e-9}
     values.update(changes)
     return values
 

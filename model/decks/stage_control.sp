@@ -74,6 +74,7 @@ meas tran cq_rise trig v(strobe) val=@HALF@ td=11.9n rise=1 targ v(q) val=@HALF@
 meas tran cq_fall trig v(strobe) val=@HALF@ td=21.9n rise=1 targ v(q) val=@HALF@ td=21.9n fall=1
 meas tran sae_rise_time trig v(sae) val=@LOW@ td=11.9n rise=1 targ v(sae) val=@HIGH@ td=11.9n rise=1
 meas tran strobe_rise_time trig v(strobe) val=@LOW@ td=11.9n rise=1 targ v(strobe) val=@HIGH@ td=11.9n rise=1
+meas tran wl_rise_time trig v(wl5) val=@LOW@ td=11.9n rise=1 targ v(wl5) val=@HIGH@ td=11.9n rise=1
 echo "stage_control done"
 quit
 .endc
