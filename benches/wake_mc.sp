@@ -44,9 +44,9 @@ Xio d dclk so strobe hold q dw dwb vddp vdd 0 io
 Cq q 0 21.42f
 
 * Load the shared nets with the other 15 columns and io cells. The values
-* are those of the read-path model's slice at ss_cold: its stage_load charge
-* run of one extracted column and io per net, times the cells left out,
-* plus the top level's wire estimate.
+* are those of the read-path model's slice in the model bench's run at
+* ss_cold: its stage_load charge run of one extracted column and io per
+* net, times the cells left out, plus the top level's wire estimate.
 Cload_wl0 wl0 0 28.59f
 Cload_wl1 wl1 0 28.59f
 Cload_wl2 wl2 0 28.59f
@@ -82,6 +82,11 @@ Cload_ar3 ar3 0 10f
 Cload_so so 0 3f
 Cload_dw dw 0 3f
 Cload_dwb dwb 0 3f
+
+* Load VDDP with the other 15 columns and io cells, 60 fF each from the
+* vddp_load bench at ss_cold, which keeps the slow corner's ramp (95 fF at
+* ff_hot, where that bench's settled-current correction is coarser)
+Cload_vddp vddp 0 901f
 
 * stored words, the high node of each cell, as column 0 of the wake bench
 .ic v(xcol.xcell0_q)={vdd}
