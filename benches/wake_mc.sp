@@ -234,7 +234,7 @@ let cell_changes = cell_changes + ((start15 lt 0) + (end15 lt 0) gt 0)
 let margins[15] = least15
 let cell_margin_min_mv = 1e3*vecmin(margins)
 
-* Wordlines and Q over the whole run
+* Take the highest wordline and Q levels over the whole run
 let levels = vector(16)
 meas tran wl0_max max v(wl0)
 let levels[0] = wl0_max
