@@ -34,53 +34,42 @@ Every analog block is hand-written SPICE on sg13_lv devices and is simulated fro
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/flowsense.toml` of `bash .ci/run` on a clean clone of commit adc578b on 2026-12-26, alone on the 8-core design machine. The column is simulated from its extracted layout (capacitance only) wherever a bench places it, and every other block from its schematic, so signoff labels the macro's rows as schematic figures. Each row gives the worst corner of the five, and a row with samples uses 30 fixed-seed mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off. This run ended in `SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the column: every whole-macro run reached its end at every corner, and every row that failed is listed in signoff/pending.
+RESULTS_INTRO
 
-| Row | Limit | Worst figure | At | Status |
-|---|---|---|---|---|
-| function_tt | at least 512 bits | 512 bits | tt | met |
-| pattern | at least 512 bits | 512 bits at every corner | all | met |
-| read_access | at most 4 ns | 2.64 ns (1.51 ns at ff_hot, 1.80 ns at tt) | ss_cold | met |
-| bl_split (at SAE) | at least 80 mV | 156 mV | ss_cold | met |
-| offset_sigma (column extracted, bias schematic) | at most 8 mV | 3.18 mV | tt | met |
-| offset_sigma_stretch | at most 5 mV | 3.18 mV | tt | met |
-| rail_margin | at least 50 mV | 86.9 mV | fs_hot | met |
-| pair_saturation (with all 16 tails switching behind the header) | at least 0 mV | 67.1 mV | ss_cold | met |
-| tail_headroom (at the header's rail) | at least 0 mV | 22.3 mV | fs_hot | met |
-| cm_rejection | at most 10 mV | 0.29 mV | sf_hot | met |
-| rnm (bitlines at the bias block's VPRE) | at least 150 mV | 201 mV | fs_hot | met |
-| wake_time (200 fF on IREF) | at most 20 ns | 17.1 ns | ss_cold | met |
-| wake_retention | at least 512 bits | 512 bits at every corner | all | met |
-| pd_current | at most 1.0 uA | 0.889 uA | ff_hot | met |
-| active_current | at most 1.5 mA | 0.520 mA | tt | met |
-| rail_stability | at least 50 degrees | 59.3 degrees | ss_cold | met |
-| model_agreement, model_pfail | | model not built | | open |
-| logic_checks, logic_failures, logic_reset | | sequencer bench not built | | open |
-| flow_setup, flow_hold, flow_routing | | sequencer flow not built | | open |
+<!-- results table: written by scripts/results_table.py -->
+<!-- end of results table -->
 
-The project adds rows of its own for findings of the design review:
+RESULTS_AFTER
 
-| Row | Limit | Worst figure | At | Status |
-|---|---|---|---|---|
-| q_glitches (a word read twice more) | at most 0 | 0 | all | met |
-| unaddressed_wordline | at most 300 mV | 22.3 mV | ff_hot | met |
-| unwritten_cells (cell changes outside a write to their word) | at most 0 | 0 | all | met |
-| wake_cells (cell changes in the wake bench) | at most 0 | 0 | all | met |
-| extra_reads (read at once after an all-column write) | at least 48 bits | 48 bits | all | met |
-| rail_recovery (VPRE - R at every read edge) | at most 10 mV | 14.5 mV (12.6 at sf_hot, 7.4 at ss_cold) | fs_hot | missed, open |
-| cell_read_current (mean less 3 sigma) | at least 12 uA | 20.0 uA | ss_cold | met |
-| cell_write_margin (mean less 3 sigma) | at least 50 mV | 168 mV | ss_cold | met |
-| cell_rnm_mismatch (mean less 3 sigma) | at least 100 mV | 125 mV | fs_hot | met |
-| vssa_window (settled VSSA in power-down) | 250 to 350 mV | 255 to 344 mV | tt, ff_hot | met |
-| hold_margin (at the settled VSSA) | at least 100 mV | 306 mV | sf_hot | met |
-| footer_drop (0.6 mA) | at most 20 mV | 17.6 mV | sf_hot | met |
-| vssa_recovery | at most 1 ns | 0.12 ns | sf_hot | met |
-
-In power-down at ff_hot the wake bench splits the 0.889 uA as 0.413 uA into the array's footer and clamp, 0.069 uA through the header and 0.007 uA into the sequencer's own header, and VSSA is 344 mV at release. The wake bench reads every word back after each 1 us power-down, with the wake in 16.1 to 17.1 ns after a release just after CLK falls and 12.4 to 13.4 ns after a release 1 ns before a rising edge (schematic, extracted column).
-
-The column alone (signoff/column.toml, extracted) passes the kit's KLayout DRC with no error and signoff's LVS (124 devices and 31 ports), and its offset sigma from 30 fixed-seed samples is 3.6 to 3.8 mV at the five corners. The two planted faults are caught: the bitcell's access device drawn at the pull-down's width fails rnm, and a missing via on the sense amplifier's D node fails the column's LVS.
+The column alone (signoff/column.toml, extracted) passes the kit's KLayout DRC with no error and signoff's LVS (124 devices and 31 ports), and its offset sigma from 30 fixed-seed samples is 3.6 to 3.8 mV at the five corners. Its planted fault, a missing via on the sense amplifier's D node, fails the column's LVS.
 
 ![Column layout](doc/column_layout.png)
+
+The datasheet, doc/datasheet.md, is the user guide: timing of a read and a write, the electrical table, power-down and wake-up, the read-failure model's curves and the layout.
+
+## Read-path model
+
+The model in model/ gives the probability that a bit reads wrong, and the read access time, from block simulations that the `model` bench makes at each corner through signoff's header and netlist:
+
+| Input | Run | Source |
+|---|---|---|
+| cell read current into a bitline held at VPRE, against supply | read | extracted column, schematic bias block |
+| bitline capacitance, wire and total | cbl | extracted column's netlist, and a charge run |
+| split onset behind the decoder's wordline edge | onset | extracted column |
+| offset mean and sigma, 20 fixed-seed mismatch runs | offset/seed* | extracted column, mismatch sections of the corner |
+| input-referred noise | noise | .noise of the extracted column's amplifier at balance, an estimate |
+| CLK to WL, SAE and STROBE, wordline edge, data-out clock-to-Q | stage_control | schematic pd_control, control, decoder and io, loaded by the other columns |
+| SAE to SO at four held splits | stage_sense | extracted column |
+| shortest SO setup that the data-out register captures | stage_io | schematic io |
+| other columns' load on each shared net | stage_load | extracted column and io, charge run |
+
+The split at SAE is the read current over the bitline capacitance, times the WL-to-SAE time less the onset. A bit fails when that split, less the amplifier's offset and noise, falls short of the split that resolves SO in time for the data-out register's shortest setup, for either stored value. The model's access time is the later of STROBE and SO, plus the register's clock-to-Q. It is compared with a read-path slice (run slice_read): pd_control, control, decoder, bias, one extracted column and its io as transistors, the other fifteen columns as their measured capacitance, reading a 1 and a 0. `make model-curves` runs the model at the five corners and plots doc/model_pfail_timing.png and doc/model_pfail_supply.png from the model.json that each run writes.
+
+## Wake sequencer bench and flow
+
+rtl/wake_sequencer.sv is a 2-bit counter and READY, synthesised by scripts/synth_sequencer.sh onto three kit flip-flops and seven gates for the transistor benches. The `logic` bench (scripts/logic_bench.py, benches/logic/) runs in Icarus on the RTL and on the synthesised netlist with the kit's cell models. It places the kit's clock gate and models pd_control's delays around the sequencer with the figures of benches/pd_timing.sp at ss_cold and at ff_hot. For every WAKE setting, PD entry phase (0.5 ns steps) and release offset over a whole period (0.25 ns steps), it checks that READY falls with PD, that no sequencer clock edge with the reset released is short, that the reset releases outside recovery and removal, that READY rises on the edge that WAKE sets (or at most one edge later for a release under 1 ns ahead of the edge) and that it then stays high. The reset test starts from power-up with every register unknown and fails on any unknown READY after reset, with the clock stopped and running.
+
+`bash flow/run.sh` (the `flow` bench, or `make flow`) takes the sequencer through the kit's stock OpenROAD flow on one thread with CORNERS = slow fast, a 5 % derate on cell and wire delays, and the reset's recovery and removal timed from an input delay that reflects pd_control's release. It then times the routed design in OpenSTA with both corners' Liberty and prints the worst setup or recovery slack, the worst hold or removal slack, and the count of routing DRC markers and antenna nets.
 
 ## Ports
 
@@ -103,7 +92,7 @@ An access is accepted when CE and READY are high at the rising edge. After a wak
 
 ## Using the project
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys with read_slang, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the design machines. The project writes no checks of its own that `signoff` makes. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Yosys with read_slang, Icarus Verilog, the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with the packages in requirements.txt, and `signoff`, the sign-off command installed on the design machines. The project writes no checks of its own that `signoff` makes. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 To run the macro at the typical corner (the Python packages that the measurement needs are installed, the sequencer is synthesised, then the pattern bench runs):
 
@@ -113,7 +102,7 @@ To install what the checks use and pass every test:
 
     bash .ci/run
 
-`make check` draws the column (`make layout`, into build/column.gds, with the picture doc/column_layout.png from `make doc/column_layout.png`), runs the measurement tests with pytest, then `signoff run` on every configuration in signoff/ (signoff/column.toml for the drawn column, signoff/flowsense.toml for the macro), and prints signoff/pending. `make crossings` runs each block's shortest bench at the corner crossings outside CI and writes doc/crossings.md. To run one bench at one corner while you work:
+`make check` draws the column (`make layout`, into build/column.gds, with the picture doc/column_layout.png from `make doc/column_layout.png`), runs the measurement tests with pytest, then `signoff run` on every configuration in signoff/ (signoff/column.toml for the drawn column, signoff/flowsense.toml for the macro), and prints signoff/pending. `make crossings` runs each block's shortest bench at the corner crossings outside CI and writes doc/crossings.md. `make model-curves` runs the read-path model at the five corners and plots its curves, `make flow` places and routes the sequencer into build/flow, and `make datasheet-plots` draws the datasheet's waveforms from a recorded pattern run (PATTERN_RUN names its folder). To run one bench at one corner while you work:
 
     signoff sim signoff/flowsense.toml pattern --corner tt
 
@@ -131,6 +120,13 @@ To install what the checks use and pass every test:
 | rail_loop | benches/rail_loop.sp, bias | phase_margin_deg |
 | vssa | benches/vssa.sp, 256 cells with the footer and clamp | vssa_mv, hold_mv, foot_drop_mv, vssa_recovery_ns |
 | column_offset | benches/column_offset.sp, the extracted column alone (signoff/column.toml) | offset_mv |
+| wake_mc | benches/wake_mc.sp, pd_control, sequencer, control, decoder, bias and one column with its io, under mismatch | cell_changes, wl_max_mv, q_max_mv through a late release and an idle edge |
+RAIL_MC_ROW
+| model | python3 -m model, command | pfail, access_error_pct and the model's inputs (Read-path model, above) |
+| logic | scripts/logic_bench.py, command, Icarus | checks, failures, reset_unknowns |
+| flow | flow/run.sh, command, OpenROAD | setup_slack_ns, hold_slack_ns, violations |
+| pd_timing | benches/pd_timing.sp, pd_control and the synthesised sequencer | reset_delay_ns, clock_delay_ns, enable_delay_ns, ready_delay_ns (no row; the logic bench's delays) |
+| vddp_load | benches/vddp_load.sp, one extracted column and io | vddp_load_ff, settled_ua (no row; the wake_mc deck's load) |
 
 The whole-macro benches drive every input pin through 1 kOhm with 100 ps edges, changing 0.2 ns after each rising edge as a host's flip-flops would. Q0 is loaded by a kit flip-flop on a supply of its own, the other Q pins by that flip-flop's D-pin capacitance (1.42 fF in the kit's typical Liberty), every pin by 20 fF of wire, and IREF comes from a current source with 10 MOhm of output resistance and 200 fF of net on its own supply, so the macro's supply current excludes the bench reference. Every other bench that feeds IREF carries the same 200 fF. The wake bench starts in power-down from its operating point with its words preset on the cells. The host stops the clock from 20 ns after each power-down entry until 250 ns before release, so the supply current is averaged over the last 200 ns with a running clock. Access time, bitline split, pattern correctness, wake time and the read noise margin are measured by the Python in measure/ from the waveforms that the decks write. Its tests in tests/ run on known waveforms in tests/cases/, written by tests/cases/make_cases.py. A read is judged on Q from its sample, 9 ns after the read edge, through the next rising edge, where the Q-load flip-flop captures it. A bit that is not valid over that whole stretch counts as wrong and sets the access figure to the 10 ns cycle, so read_access fails with it. rail_error_mv is the largest difference between VPRE and the bias block's reference R at the rising edge of any read cycle. The read noise margin splits the butterfly's two lobes where the transfer curves cross between them, which for an asymmetric cell lies away from Q = QB. A record that stops before the end of its bench's plan, a transfer-curve sweep that does not run from 0 to the corner's VDD, and a file that is not text each end in a measurement error, so the rows that rest on them fail.
 
