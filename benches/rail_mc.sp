@@ -1,13 +1,12 @@
 rail_mc: sense amplifier rail margin and tail headroom, DC
 
-* power the macro's supply, VDDP behind the header with its decoupling
+* power the macro's supply, VDDP behind the header
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vpd pd 0 0
 Vclk clk 0 0
 Vready ready_s 0 {vdd}
 Xpdc pd clk ready_s ready vddp pdx pdx_b hold seq_clk seq_rst_b vdds foot_gate vdd vss pd_control
-Xdecap vddp vss cap_cmim w=30u l=30u
 * start the operating point with the header on, which it misses at -40 C
 .nodeset v(xpdc.pd_b)={vdd} v(xpdc.header_gate)=0 v(xpdc.clamp_gate)=0 v(pdx)=0 v(pdx_b)={vdd} v(vddp)={vdd}
 
