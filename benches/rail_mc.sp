@@ -19,14 +19,11 @@ Rirs irs iref 20meg
 Vpreb pre_b 0 0
 Xbias iref pdx pdx_b pre_b vbn vpre vddp vdd vss bias
 
-* Drive the bitlines from VPRE. BL = kbl*(VPRE + cm) + dif/2 and
-* BLB = kblb*(VPRE + cm) - dif/2, so a zero k grounds that input.
-Bbl bl 0 v = v(kbl)*(v(vpre) + v(cm)) + 0.5*v(dif)
-Bblb blb 0 v = v(kblb)*(v(vpre) + v(cm)) - 0.5*v(dif)
+* Drive both bitlines at VPRE + cm, BL scaled by kbl so that kbl = 0 grounds it
+Bbl bl 0 v = v(kbl)*(v(vpre) + v(cm))
+Bblb blb 0 v = v(vpre) + v(cm)
 Vkbl kbl 0 1
-Vkblb kblb 0 1
 Vcm cm 0 0
-Vdif dif 0 0
 
 * drive SAE from VDDP, high on the measured amplifier and low on the rest
 Vsaein saein 0 {vdd}
@@ -80,8 +77,8 @@ save v(vpre) v(xsa.out) v(xsa.d) v(xsa.s) v(xsa.t) @n.xsa.xm1.nsg13_lv_nmos[vdss
 
 * Find VG1(max), where an input device reaches the simulator's VDSAT. The
 * sweep runs down from 0.4 V, where the pair is in triode and the operating
-* point converges at once, so the last rising crossing is the first falling
-* one of an upward sweep. Linear interpolation between 10 mV steps moves
+* point converges more readily than at balance. The last rising crossing is
+* therefore the first falling one of an upward sweep. Linear interpolation between 10 mV steps moves
 * the crossing by under 0.01 mV against 1 mV steps.
 dc vcm 0.4 -0.2 -0.01
 let edge1 = v(xsa.out) - v(xsa.s) - @n.xsa.xm1.nsg13_lv_nmos[vdss]
