@@ -126,6 +126,7 @@ To install what the checks use and pass every test:
 | wake | benches/wake.sp, whole macro | wake_ns, bits_kept, pd_ua with the array's, the header's and the sequencer's share, VSSA and VDDP at each release, VBN, R and VPRE - R at the first SAE, cell_changes |
 | offset | benches/offset.sp, column with the bias block | offset_mv |
 | sa_bias | benches/sa_bias.sp, 16 sense amplifiers and the bias block behind the header | rail_margin_mv, pair_sat_mv, tail_headroom_mv, cm_error_mv, vddp_droop_mv |
+| rail_mc | benches/rail_mc.sp, the DC half of sa_bias, under mismatch at fs_hot and sf_hot | rail_margin_mv, tail_headroom_mv, vpre_mv |
 | butterfly | benches/butterfly.sp, bitcell at the bias block's rail | rnm_mv |
 | cell_mc | benches/cell_mc.sp, bitcell under mismatch, through the footer, at the bias block's rail | read_ua, write_margin_mv, rnm_mv |
 | rail_loop | benches/rail_loop.sp, bias | phase_margin_deg |
