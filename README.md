@@ -122,7 +122,6 @@ To install what the checks use and pass every test:
 | vssa | benches/vssa.sp, 256 cells with the footer and clamp | vssa_mv, hold_mv, foot_drop_mv, vssa_recovery_ns |
 | column_offset | benches/column_offset.sp, the extracted column alone (signoff/column.toml) | offset_mv |
 | wake_mc | benches/wake_mc.sp, pd_control, sequencer, control, decoder, bias and one column with its io, under mismatch | cell_changes, wl_max_mv, q_max_mv through a late release and an idle edge |
-RAIL_MC_ROW
 | model | python3 -m model, command | pfail, access_error_pct and the model's inputs (Read-path model, above) |
 | logic | scripts/logic_bench.py, command, Icarus | checks, failures, reset_unknowns |
 | flow | flow/run.sh, command, OpenROAD | setup_slack_ns, hold_slack_ns, violations |

@@ -129,3 +129,9 @@ The offset bench with 30 samples gives 8.32 mV sigma with the fault against 8 (3
 ## Corner crossings
 
 - **VSSA under its window at sf_cold, three recorded attempts.** The settled VSSA is 233 mV at sf_cold, where the fast PMOS diode of the clamp takes the most current. In the vssa bench (schematic): (1) the PMOS diode at L = 0.7 um instead of 0.5 um gave 237 mV at sf_cold but 352 mV at ff_hot, over the window's top; (2) a thick-oxide NMOS diode (1 um by 0.45 um) in place of the four-device stack gave 233 mV at sf_cold and 376 mV at ff_hot, because it hardly conducts at 0.3 V; (3) a stack of three devices with the PMOS diode at L = 1 um gave 242 mV at sf_cold, 260 mV at tt and 348 mV at ff_hot. Over the five corners and the crossings the settled level spans about 120 mV, more than the 100 mV window, because the array's leakage and the clamp's sink do not follow temperature and the PMOS-NMOS skew alike. The clamp is kept as it was.
+
+## Rail under mismatch
+
+- **The rail's spread does not fit between the pair's saturation edge and the tail's.** rail_mc repeats the DC part of sa_bias under mismatch of the bias block, its replica and the measured amplifier (30 fixed-seed samples, schematic). At fs_hot VPRE spreads 32.5 mV sigma, because the replica's tail copy XMRT and the VBN diode XMB, both at L = 0.13 um, give the replica branch 12 % current sigma, and the amplifier's own tail spreads its VG1(max) by 27 mV sigma. rail_margin_mc is -27.3 mV and tail_headroom_mc -72.1 mV at mean less 3 sigma. Three attempts, each run with rail_mc at fs_hot on a copy of the netlists: (1) the replica branch at four times its area (XMR3, XMPF, XMRX, XMRS, XMRT and XMRI four times as wide, XRD a quarter of its resistance) gave 27.6 mV of VPRE sigma and -58.6 and -41.2 mV, since the nominal rail moved up; (2) every device on VBN (XMB, XMDD, XMRT, XMRI, XMET, XMIC, and the amplifier's M5 and M9) at L = 0.52 um and four times the width cut VPRE's sigma to 10.4 mV and met rail_margin_mc at +4.1 mV, but tail_headroom_mc stayed at -14.5 mV from a nominal 17.3 mV; (3) the same with XRD at l = 33.5 um, 18 mV more rail, gave -14.8 and -0.8 mV at fs_hot and -6.4 mV of rail margin at sf_hot. VG1(max) still spreads about 21 mV sigma from the pair and its load, so the roughly 100 mV between it and the tail's edge at fs_hot cannot hold 3 sigma on both sides. Attempt 2 changes the drawn column's tail, so it is not taken into this release. Both rows stay in signoff/pending.
+- **A device value in a DC sweep that is not saved stays at its last point.** An @dev[vdss] left out of the save list gave a wrong margin (68.5 against 57.3 mV) in a scratch deck. sa_bias and rail_mc both save it.
+- **Any element with mismatch reorders every sample's draws.** Removing the VDDP capacitor from a deck changed every sample, so sample sets from before and after such a change cannot be compared one to one.
