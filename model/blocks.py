@@ -144,6 +144,18 @@ def column_line(wordline0, sae="0"):
     return (f"Xcol bl blb {wordlines} vdd vdd vpre 0 0 0 {sae} vbn so vdd vdd vssa 0 column\n")
 
 
+def column_deck(title, environment, bitlines, comment, wordline0):
+    """Deck head for a column fed by the bias block, up to the start of its control block"""
+    text = deck_head(title, environment)
+    text += "Vdd vdd 0 {vdd}\n\n" + BIAS + "\n"
+    text += bitlines + "\n"
+    text += comment + "\n"
+    text += column_line(wordline0) + "\n"
+    text += cell_states("xcol", 0) + "\n"
+    text += ".options method=gear reltol=1e-4\n\n.control\n"
+    return text
+
+
 def supply_points():
     start, stop, step = SUPPLY_SWEEP
     count = int(round((stop - start) / step)) + 1
@@ -154,18 +166,10 @@ def supply_points():
 
 def read_current(environment):
     """Differential read current of row 0 against supply, bitlines at VPRE"""
-    text = deck_head("model read current: row 0 into bitlines held at VPRE", environment)
-    text += "Vdd vdd 0 {vdd}\n\n" + BIAS + "\n"
-    text += "* hold both bitlines at the rail through current probes\n"
-    text += "Vbl vpre bl 0\nVblb vpre blb 0\n\n"
-    text += "* raise wordline 0 to VDD, precharge and amplifier off\n"
-    text += column_line("vdd") + "\n"
-    text += cell_states("xcol", 0) + "\n"
-    text += """.options method=gear reltol=1e-4
-
-.control
-save v(vpre) i(vbl) i(vblb) v(xcol.xcell0_q) v(xcol.xcell0_qb)
-"""
+    text = column_deck("model read current: row 0 into bitlines held at VPRE", environment,
+                       "* hold both bitlines at the rail through current probes\nVbl vpre bl 0\nVblb vpre blb 0\n",
+                       "* raise wordline 0 to VDD, precharge and amplifier off", "vdd")
+    text += "save v(vpre) i(vbl) i(vblb) v(xcol.xcell0_q) v(xcol.xcell0_qb)\n"
     # Read from a transient at each supply, because the operating point of
     # the bias block needs gmin stepping, which leaves the cells metastable.
     for supply in supply_points():
@@ -316,17 +320,11 @@ def net_capacitance(path, subcircuit, net):
 def bitline_capacitance(environment):
     """Wire capacitance of BL from the netlist, and its total from a charge run"""
     wire, count = net_capacitance(environment.netlist, "column", "BL")
-    text = deck_head("model bitline capacitance: BL of the column, every wordline low", environment)
-    text += "Vdd vdd 0 {vdd}\n\n" + BIAS + "\n"
-    text += "* pull BL 100 mV under the rail in 1 ns, BLB held\n"
-    text += "Vbl vpre bl pwl(0 0 0.3n 0 1.3n 0.1)\nVblb vpre blb 0\n\n"
-    text += "* every wordline, precharge and amplifier off\n"
-    text += column_line("0") + "\n"
-    text += cell_states("xcol", 0) + "\n"
-    text += """.options method=gear reltol=1e-4
-
-.control
-save v(bl) i(vbl)
+    text = column_deck("model bitline capacitance: BL of the column, every wordline low", environment,
+                       "* pull BL 100 mV under the rail in 1 ns, BLB held\n"
+                       "Vbl vpre bl pwl(0 0 0.3n 0 1.3n 0.1)\nVblb vpre blb 0\n",
+                       "* every wordline, precharge and amplifier off", "0")
+    text += """save v(bl) i(vbl)
 tran 5p 1.3n
 
 * Take the leakage at the start of the ramp off the charge
