@@ -52,11 +52,12 @@ Cq14 q14 0 20f
 Cload15 q15 0 1.42f
 Cq15 q15 0 20f
 
-* Integrate with gear under a 0.2 ns step cap, 0.15 ns in the pattern deck.
-* The trapezoidal rule, and gear with longer steps, let Newton flip held
-* cells with every wordline low. A 1 ns cap stopped wake runs with
-* 'timestep too small' after a long step across an edge, and the 0.2 ns cap
-* stopped pattern runs at ss_cold and sf_hot at the same write, 447.1 ns.
+* Integrate with gear under a 0.15 ns step cap in the pattern and wake
+* decks and 0.2 ns in the active deck. The trapezoidal rule, and gear with
+* longer steps, let Newton flip held cells with every wordline low. A 1 ns
+* cap stopped wake runs with 'timestep too small' after a long step across
+* an edge, and the 0.2 ns cap stopped pattern runs at ss_cold and sf_hot at
+* the same write, 447.1 ns, and a wake run at sf_hot at its second release.
 * rshunt puts 0.1 pS on every node, because the collapsed domain's operating
 * point is singular at ss_cold without it (at most 2 nA in all).
 .options method=gear reltol=1e-3 rshunt=1e13 klu

@@ -112,19 +112,21 @@ XNG4 ng3 end_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ two in series, latch the st
 * tap_write the write end. SAE fires at 156 mV of split or more at ss_cold,
 * where the split is least, and a read ends one minimum stage after STROBE,
 * so the low bitline swings less and VPRE has less to recover. STROBE then
-* waits about 0.75 ns at ss_cold. The read-path model puts SO only about
-* 0.28 ns ahead of it there, where the data-out register needs 0.25 to
-* 0.30 ns. Each later STROBE tried (two stages at 1.6 um, a third stage at
-* 1.2 um, two more at 0.5 um) stopped a whole-macro run with 'timestep too
-* small' or cost the compute budget, so the margin stays open. STROBE takes
-* two stages, because three whole-macro runs with one stage at L = 2.4 um
-* stopped just as that stage switched. The write end moved out by a stage
-* of its own, because an earlier SAE shortens every later tap.
+* waits about 1.1 ns at ss_cold, so SO reaches the data-out register some
+* 0.58 ns ahead of it where the register needs 0.3 ns. With only the two
+* 1.2 um stages the read-path model's slice left SO under 0.03 ns of margin
+* at ss_cold. The extra delay comes from two short stages, because whole-
+* macro runs stopped with 'timestep too small' as long stages switched:
+* with one stage at L = 2.4 um, with two at 1.6 um and with three at 1.2 um.
+* The write end moved out by a stage of its own, because an earlier SAE
+* shortens every later tap.
 Xtap_wl go tap_wl VDDP VDD VSS control_delay length=0.13u
 Xtap_sae1 tap_wl sae_mid VDDP VDD VSS control_delay length=0.5u
 Xtap_sae2 sae_mid tap_sae VDDP VDD VSS control_delay length=0.5u
-Xtap_strobe1 tap_sae strobe_mid VDDP VDD VSS control_delay length=1.2u
-Xtap_strobe2 strobe_mid tap_strobe VDDP VDD VSS control_delay length=1.2u
+Xtap_strobe1 tap_sae strobe_mid1 VDDP VDD VSS control_delay length=1.2u
+Xtap_strobe2 strobe_mid1 strobe_mid2 VDDP VDD VSS control_delay length=1.2u
+Xtap_strobe3 strobe_mid2 strobe_mid3 VDDP VDD VSS control_delay length=0.5u
+Xtap_strobe4 strobe_mid3 tap_strobe VDDP VDD VSS control_delay length=0.5u
 Xtap_read tap_strobe tap_read VDDP VDD VSS control_delay length=0.13u
 Xtap_write tap_read tap_write VDDP VDD VSS control_delay length=0.5u
 

@@ -130,7 +130,7 @@ To install what the checks use and pass every test:
 
 The whole-macro benches drive every input pin through 1 kOhm with 100 ps edges, changing 0.2 ns after each rising edge as a host's flip-flops would. Q0 is loaded by a kit flip-flop on a supply of its own, the other Q pins by that flip-flop's D-pin capacitance (1.42 fF in the kit's typical Liberty), every pin by 20 fF of wire, and IREF comes from a current source with 10 MOhm of output resistance and 200 fF of net on its own supply, so the macro's supply current excludes the bench reference. Every other bench that feeds IREF carries the same 200 fF. The wake bench starts in power-down from its operating point with its words preset on the cells. The host stops the clock from 20 ns after each power-down entry until 250 ns before release, so the supply current is averaged over the last 200 ns with a running clock. Access time, bitline split, pattern correctness, wake time and the read noise margin are measured by the Python in measure/ from the waveforms that the decks write. Its tests in tests/ run on known waveforms in tests/cases/, written by tests/cases/make_cases.py. A read is judged on Q from its sample, 9 ns after the read edge, through the next rising edge, where the Q-load flip-flop captures it. A bit that is not valid over that whole stretch counts as wrong and sets the access figure to the 10 ns cycle, so read_access fails with it. rail_error_mv is the largest difference between VPRE and the bias block's reference R at the rising edge of any read cycle. The read noise margin splits the butterfly's two lobes where the transfer curves cross between them, which for an asymmetric cell lies away from Q = QB. A record that stops before the end of its bench's plan, a transfer-curve sweep that does not run from 0 to the corner's VDD, and a file that is not text each end in a measurement error, so the rows that rest on them fail.
 
-The three whole-macro decks share benches/macro_harness.inc, which holds the supplies, the reference, the macro, the Q loads and the solver options. They integrate with gear under a 0.2 ns step cap (0.15 ns in the pattern deck), with reltol = 1e-3, KLU and 0.1 pS from every node to ground (rshunt = 1e13, at most 2 nA of supply current in all). Longer steps, and the trapezoidal rule, let the simulator flip cells that nothing drives, and a 1 ns cap in the wake deck stopped runs. The cells and the Q-load flip-flop get their state by .ic from benches/stim/, so that the operating point, taken in power-down, leaves no storage node metastable. The pattern and wake benches save every cell's Q node, and fail a run in which a cell changes state outside a write to its word (the wake bench writes none). A run can still stop with 'timestep too small' when Newton fails on the whole solution at every step size, which any change of a deck can cause or cure (the design notes give the analysis), and signoff then fails its rows.
+The three whole-macro decks share benches/macro_harness.inc, which holds the supplies, the reference, the macro, the Q loads and the solver options. They integrate with gear under a 0.15 ns step cap (0.2 ns in the active deck), with reltol = 1e-3, KLU and 0.1 pS from every node to ground (rshunt = 1e13, at most 2 nA of supply current in all). Longer steps, and the trapezoidal rule, let the simulator flip cells that nothing drives, and a 1 ns cap in the wake deck stopped runs. The cells and the Q-load flip-flop get their state by .ic from benches/stim/, so that the operating point, taken in power-down, leaves no storage node metastable. The pattern and wake benches save every cell's Q node, and fail a run in which a cell changes state outside a write to its word (the wake bench writes none). A run can still stop with 'timestep too small' when Newton fails on the whole solution at every step size, which any change of a deck can cause or cure (the design notes give the analysis), and signoff then fails its rows.
 
 The drawn column replaces its estimated bitline and wordline wire loads with its extracted capacitance. The control, decoder and bias wires are still estimated as plain capacitors on the ports of each block at the level above it (scripts/make_top.py lists the values). Designed capacitors and resistors are the kit's cap_cmim and rppd.
 

@@ -89,7 +89,7 @@ Each entry is a failure met while the first cut was built, with its cause and th
 
 ## Read-path model
 
-- **The model found the data-out register short of setup at ss_cold, still open.** The read-path model places SO only 0.28 ns ahead of STROBE in its slice at ss_cold, where the register's own run (stage_io) captures SO at 0.30 ns of setup and misses it at 0.25 ns, and clock-to-Q rises steeply near that edge. The model's own SO, from the amplifier's times at held splits, comes 0.23 ns ahead, so the model gives a pfail of 1 at ss_cold. The whole macro reads every bit at every corner, though it is slower than the slice because the other fifteen amplifiers draw on VDDP during the sense, so its margin is smaller still. Three ways of delaying STROBE were run through the eleven whole-macro runs: (1) the two tap_strobe stages at L = 1.6 um instead of 1.2 um stopped the pattern run at ss_cold (357.6 ns) and the wake runs at ss_cold and ff_hot with 'timestep too small' (CI run of commit ed3e648); (2) a third stage at 1.2 um stopped the wake run at fs_hot; (3) two further stages at 0.5 um (STROBE 1.1 ns after SAE at ss_cold, the model's SO 0.58 ns ahead of it, access 3.05 ns at ss_cold) ran every pattern and active run to the end and stopped only the wake run at sf_hot (2296.6 ns), and with the wake deck's step cap at 0.15 ns every wake run reached its end. That last setting passed a whole CI (commit 786dc3d), but the wake runs grew from about 17.5 to 21.5 minutes and the CI to 236 CPU-minutes and 41.3 minutes on 8 cores, which on a 2-core machine would not finish within CI's 120 minutes. The release therefore keeps the two 1.2 um stages, and the margin stays in signoff/pending. The stops fell 1.0 to 2.6 ns after a rising clock edge, which by the model's control runs is while the tap_strobe stages switch, though no run saved the stages' nodes to show it.
+- **The model found the data-out register short of setup at ss_cold.** The read-path model placed SO only 0.28 ns ahead of STROBE in its slice at ss_cold, where the register's own run (stage_io) captures SO at 0.30 ns of setup and misses it at 0.25 ns, and clock-to-Q rises steeply near that edge. The model's own SO, from the amplifier's times at held splits, came 0.23 ns ahead, so the model gave a pfail of 1 at ss_cold and at tt (CI run of commit 307f6d2). The whole macro read every bit at every corner, though it is slower than the slice because the other fifteen amplifiers draw on VDDP during the sense. Three ways of delaying STROBE were run through the eleven whole-macro runs: (1) the two tap_strobe stages at L = 1.6 um instead of 1.2 um stopped the pattern run at ss_cold (357.6 ns) and the wake runs at ss_cold and ff_hot with 'timestep too small' (CI run of commit ed3e648); (2) a third stage at 1.2 um stopped the wake run at fs_hot; (3) two further stages at 0.5 um ran every pattern and active run to the end and stopped only the wake run at sf_hot (2296.6 ns), and with the wake deck's step cap at 0.15 ns, as the pattern deck's, every wake run reached its end. The release has the third setting. STROBE comes 1.1 ns after SAE at ss_cold, the model's SO leads it by 0.58 ns, and read access at ss_cold grows from 2.64 to 3.05 ns in the pattern bench. The longer read lengthens the bitline swing that VPRE must recover, and rail_recovery rose from 14.5 to 17.9 mV at fs_hot. With the finer step, the wake runs took 19.0 to 21.9 minutes in the two clean-clone CI runs with this setting and without it (commits 786dc3d and 307f6d2), and the CIs used 236 and 232 CPU-minutes, so the cost of the finer step is small beside the load of the other runs. The stops fell 1.0 to 2.6 ns after a rising clock edge, which by the model's control runs is while the tap_strobe stages switch, though no run saved the stages' nodes to show it.
 - **A late SO is a failed read.** The first failure model counted only a wrong decision of the amplifier. It now takes the split that resolves SO in time for the register's shortest setup (required_split_mv, from the amplifier's SAE-to-SO times at four held splits) as the threshold that the split less the offset must clear.
 - **The model's split is optimistic.** It takes the full static read current from the wordline's 50 % point, so at ss_cold it predicts 256 mV at SAE where the slice develops 179 mV. The access figure does not rest on it, because STROBE sets the access at every corner, and pfail stays far below its goal either way.
 - **The read cell was metastable in a DC sweep.** The bias block's operating point needs gmin stepping, which left the read cell at 0.51 V on both nodes at ss_cold despite its nodesets. The read current is taken from a 1 ns transient at each supply, from .ic states.
