@@ -76,7 +76,7 @@ Findings DR-1 to DR-12 come from the review of the plan, made from the requireme
      - Wordline clamps released with PD while VDDP is still rising let randomly woken registers and delay-line taps write a random word.
      - high
      - HOLD, on VDD, keeps the wordline clamps on, the decoder and write selects off and Q low from power-down until CLK first falls after READY rises.
-     - wake bench (bits_kept at every corner) with nominal devices, and wake_mc, a late release with one extracted column and the other columns' loads, 20 fixed-seed mismatch samples at ss_cold and ff_hot, held to the project rows wake_mc_cells, wake_mc_wordline and wake_mc_q. Covered now.
+     - wake bench (bits_kept at every corner) with nominal devices, and wake_mc, a late release with one extracted column and the other columns' loads, 10 fixed-seed mismatch samples at ss_cold and ff_hot, held to the project rows wake_mc_cells, wake_mc_wordline and wake_mc_q. Covered now.
    * - R2-2
      - A replica that stacks MRX's diode above D needs node X above the supply with slow NMOS and fast PMOS, which starves its current source.
      - high

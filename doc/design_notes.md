@@ -113,6 +113,8 @@ The planted input-pair fault (the pair at L = 0.13 um with 1.4 um fingers, in th
 
 The offset bench with 30 samples gives 8.32 mV sigma with the fault against 8 (3.18 mV as designed), so offset_sigma catches it by 4 %. The project's row model_offset_sigma holds the model's own offset figure to the same 8 mV at tt and catches it at 10.9 mV.
 
+- **A one-column deck wakes too fast without the other columns on VDDP.** The model's slice puts no load of the other fifteen columns on VDDP. With it (15 times 60 fF, from benches/vddp_load.sp at ss_cold), VDDP reached 90 % at 2.5 to 2.6 ns after release instead of 2.2 ns, and was at 0.65 to 0.75 V when READY rose. wake_mc carries that load, and HOLD is what keeps the array safe over that stretch.
+
 ## Wake sequencer
 
 - **A release while CLK is high clips a pulse onto the sequencer clock.** The clock gate's latch is transparent while its clock input is low, and that input is CLK gated by not PD, so a release in CLK's high phase passes the rest of that phase as a short pulse. It arrives 0.2 to 0.4 ns before the reset releases, so the flip-flops ignore it. The logic bench judges only the edges that reach the flip-flops with their reset released, and counts every one of those that is shorter than a full phase.

@@ -1,0 +1,151 @@
+# flowsense datasheet
+
+flowsense is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2 at 1.2 V. You use it as the scratchpad of a small processor or accelerator tile: every access starts at a rising clock edge, a read holds its word at Q until the next read, and a power-down mode keeps the data at well under a microampere. The array is 256 6T cells under ordinary logic rules. Each column is read by a static current-mirror sense amplifier whose input pair is sized for offset, against a precharge rail that a replica of the amplifier's load branch sets from your 10 uA reference.
+
+Every figure in this datasheet names the run that made it and says whether it comes from the model, from the schematic or from the extracted layout. The column is drawn, and every bench that places it simulates its extracted netlist (capacitance only). The other analog blocks are simulated from their schematics with estimated wire loads.
+
+## Block diagram
+
+```
+               always-on VDD                            gated VDDP (behind the header)
+ PD ─────────► pd_control ──► header, VDDP clamp, HOLD, VSSA footer ─────────────────┐
+ WAKE[1:0] ──► wake_sequencer ──► READY                                              │
+ CLK, CE, WE ► control ── PRE_B, WLEN, WSEL, SAE, STROBE, DCLK ──┐                   │
+ A[3:0], BE        └──► row_decoder ── WL[15:0] ──► column ×16 ──┴──► io ×16 ──► Q[15:0]
+ D[15:0] ──────────────────────────────────────────────────────────► io ──► DW, DWB
+ IREF ───────► bias ── VBN (tail bias), VPRE (precharge rail) ──► every column
+```
+
+The periphery runs on VDDP, which a PMOS header switches from VDD. The cells stay on VDD, and their pull-down sources sit on the array source line VSSA, which a footer holds at VSS in operation and a clamp holds between 0.25 and 0.35 V in power-down, so that the cells leak less and keep their data. The wake-up sequencer is synthesised onto the kit's standard cells and has a small header of its own.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | Clock. Every access is timed from its rising edge |
+| CE | input | Access enable, registered at the rising edge |
+| WE | input | 1 writes, 0 reads, registered at the rising edge |
+| A[3:0] | input | Word address, registered at the rising edge |
+| BE[1:0] | input | Byte write enables (BE[0] for D[7:0]) |
+| D[15:0] | input | Write data, registered at the rising edge |
+| Q[15:0] | output | Read data, changed once a read, at the strobe. Low from power-down until the first read after it |
+| PD | input | Power-down. Assert it with no access in flight, and release it while CLK is low and at least 1 ns before a rising edge |
+| WAKE[1:0] | input | READY rises on the (WAKE + 1)th rising edge after PD is released |
+| READY | output | High when accesses are accepted. Low in power-down and during wake-up |
+| IREF | input | 10 uA reference current into the macro |
+| VDD, VSS | supply | One 1.2 V supply. VDDP is internal |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 1.08 to 1.32 V |
+| Junction temperature | -40 to 105 C |
+| Clock | up to 100 MHz, 50 % duty cycle |
+| IREF | 10 uA from a source of 10 MOhm or more; the wake-up holds with 200 fF to 200 pF on the net |
+| Q load | one kit flip-flop input and 20 fF of wire per pin, as simulated |
+| Input edges | as simulated: 100 ps edges through 1 kOhm, changing 0.2 ns after the rising edge |
+
+The macro is judged at five corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_hot and fs_hot (1.08 V, 105 C), with the kit's matching resistor and capacitor corners.
+
+## Read and write
+
+An access is accepted when CE and READY are high at a rising CLK edge. The edge loads the address, WE, BE and D into the input registers, turns the precharge off and fires one self-timed pulse from a delay line. Nothing that you change after the edge reaches the array, and the falling edge does nothing.
+
+On a read, the wordline rises about 0.6 ns after the edge at tt. The cell pulls one bitline of each column down from the precharge rail VPRE, SAE switches on every sense amplifier's tail once the split has developed, and STROBE loads the data-out registers once the amplifiers have resolved. Q changes exactly once, at STROBE, and holds until the next read. The wordline and SAE fall one short stage after STROBE, and the precharge then restores the bitlines to VPRE before the next edge.
+
+![Read of word 1, column 0](read_cycle.png)
+
+On a write, the same edge drives the column's write driver (selected by BE) and holds the wordline to a later tap of the delay line, sized for the slowest write. The bitline that is to go low is pulled to VSS and the cell flips. Q does not change on a write.
+
+![Write of a 1 into word 1, column 0](write_cycle.png)
+
+Both figures come from the pattern bench at tt in the CI run named under Electrical characteristics (schematic, extracted column).
+
+## Electrical characteristics
+
+The table lists every row of the specification and of the project, as `signoff run signoff/flowsense.toml` judged it in `bash .ci/run` on a clean clone of commit CI_COMMIT on 2026-12-26, alone on an 8-core machine. A row gives its worst corner, or its statistic over fixed-seed mismatch samples. A stretch row gates nothing. A row marked as in signoff/pending is missed and listed there with its reason.
+
+<!-- results table: written by scripts/results_table.py -->
+<!-- end of results table -->
+
+## Read access
+
+Read access runs from CLK at 50 % to Q at 50 %. STROBE sets it: the data-out registers load SO at STROBE's rising edge, a fixed stretch of the delay line after SAE, long enough that SO arrives ahead of the register's setup at the slowest corner. In the pattern bench (schematic, extracted column, CI run above) it is 2.08 ns at tt, 3.05 ns at ss_cold, 1.76 ns at ff_hot, 2.82 ns at sf_hot and 2.74 ns at fs_hot, against the specification's 4 ns. The split at SAE is 157 mV at ss_cold and 255 mV at tt.
+
+| Step at ss_cold | Time from CLK | Source |
+|---|---|---|
+| wordline at 50 % | SS_TWL ns | model's stage run (schematic, loaded by the other columns) |
+| SAE at 50 % | SS_TSAE ns | model's stage run |
+| SO at 50 % | SS_SO ns | model, the amplifier's sense time (extracted column) at the model's split |
+| STROBE at 50 % | SS_TSTROBE ns | model's stage run |
+| Q at 50 % | SS_MODEL ns | model |
+| Q at 50 % in the read-path slice | SS_SLICE ns | slice (schematic, extracted column) |
+| Q at 50 % in the whole macro | 3.05 ns | pattern bench (schematic, extracted column) |
+
+The whole macro is slower than the slice, because in the slice the other fifteen columns are only their capacitance and draw nothing from VDDP during the sense. The data-out register captures SO with 0.3 ns of setup at ss_cold and misses it with 0.25 ns. STROBE was moved two short stages later in this release, after the model found SO only about 0.28 ns ahead of it in the slice, and the read became 0.4 ns slower for it.
+
+## Power-down and wake-up
+
+You assert PD with no access in flight. pd_control then clamps the wordlines and the write drivers (HOLD), switches the header off, lets VSSA rise to the clamp's level and steers IREF into a dummy diode, so that the pin stays at its operating level and the reference net outside the macro keeps its charge. READY falls at once. The host's clock may keep running or stop.
+
+You release PD while CLK is low and at least 1 ns before a rising edge. The header and the footer switch on at once, the sequencer's reset releases about 0.5 to 0.8 ns later (benches/pd_timing.sp, schematic), and READY rises on the (WAKE + 1)th rising edge after the release. The first access may start on the rising edge after the first falling edge that follows READY, because HOLD keeps the wordlines clamped until then. Q stays low until the first read after the wake.
+
+| Wake-up figure | Value | Corner | Source |
+|---|---|---|---|
+| release just after CLK falls to first correct read | 16.4 to 17.5 ns | ff_hot to ss_cold | wake bench, WAKE = 0 |
+| release 1 ns before a rising edge to first correct read | 12.7 to 13.8 ns | ff_hot to ss_cold | wake bench, WAKE = 0 |
+| power-down current | 0.892 uA | ff_hot | wake bench, averaged over 200 ns with the clock running |
+| of which the array's footer and clamp | 0.413 uA | ff_hot | wake bench |
+| of which the header | 0.069 uA | ff_hot | wake bench |
+| of which the sequencer's own header | 0.007 uA | ff_hot | wake bench |
+| VSSA at release | 253 to 344 mV | tt to ff_hot | wake bench |
+
+These come from the wake bench in the same CI run (schematic, extracted column). It starts in power-down with its data on the cells, holds each of two power-downs for 1 us, and reads every word back after each wake, the first word all ones so that every Q must toggle.
+
+The reference net outside the macro may carry a large capacitance, because IREF is kept at its operating level in power-down by a dummy diode. With 2 pF, 20 pF and 200 pF on IREF instead of 200 fF the wake bench at ss_cold gave 17.09, 17.09 and 17.08 ns against 17.09 ns, and at ff_hot 20 pF gave 16.12 ns as 200 fF did, each with every bit kept. The largest capacitance simulated is 200 pF. These runs were made outside CI on the decks of the CI run of commit 36812ec, whose STROBE came two short stages earlier than in this release, which moves the wake by under 0.4 ns.
+
+Under device mismatch the wake stays clean. In 10 fixed-seed samples at ss_cold and at ff_hot of a late release (wake_mc: pd_control, the sequencer, control, decoder, bias and one extracted column with its io, the other columns as their capacitance), no cell changed state and every wordline and Q stayed within a few millivolts of ground until the first access edge.
+
+A release closer than 1 ns to the rising edge can make READY rise one edge late, and never early. The logic bench sweeps the release over a whole clock period in 0.25 ns steps, at every WAKE setting and every PD entry phase in 0.5 ns steps, on the RTL and on the synthesised netlist, with pd_control's delays at ss_cold and at ff_hot.
+
+## Read-failure model
+
+The model in model/ gives the probability that a bit reads wrong from block simulations at each corner: the cell's read current into a bitline at VPRE, the bitline's capacitance from the extracted column, the sense amplifier's offset from 20 fixed-seed mismatch runs of the extracted column, its input-referred noise from a .noise run (an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient), and the split that the amplifier needs to resolve SO in time for the data-out register. A bit fails when the split at SAE, less the amplifier's offset and noise, falls short of that required split.
+
+| Corner | pfail at the design's timing | Split at SAE, model / slice | Offset mean, sigma | Noise, estimate | Split needed for SO in time | Access, model / slice |
+|---|---|---|---|---|---|---|
+MODEL_ROWS
+
+All from the model runs of the CI run above (model; its inputs from the schematic blocks and the extracted column as listed in the README). The model's split is 10 to 20 % above the slice's, because it takes the static read current at the rail for the whole development, while the bitline falls and the rail droops in the slice. The model's access agrees with the slice within 3 % at every corner, against the specification's 15 %. The offset sigma comes from 20 seeds of the model's own, against 30 in the offset bench (3.18 mV at tt), so the two differ by their draws.
+
+The curves below hold each corner's read current, bitline capacitance, offset, noise and needed split, move SAE (and STROBE with it) against the wordline, and move the supply from 1.08 to 1.32 V with only the read current following it. pfail rises past 1e-6 only where the sense timing falls below MODEL_GOAL ps at the worst corner, well inside the design's WL-to-SAE time of 0.22 to 0.33 ns.
+
+With the sense amplifier's input pair drawn at the logic gate length (a planted fault), the model's offset sigma at tt rises from 3.5 to 10.9 mV and its pfail from 1e-2541 to 1e-430, and the shortest sense timing for 1e-6 from 12.9 to 28.1 ps (model runs at tt of commit ed3e648, with and without the fault).
+
+![Model read failure against sense timing](model_pfail_timing.png)
+
+![Model read failure against supply](model_pfail_supply.png)
+
+## Layout
+
+The column is drawn by scripts/draw_column.py at a pitch of 5.39 um and is 83.8 um tall. It holds 16 bitcells, the precharge, the write driver and the sense amplifier, whose input pair is a common-centroid quad. SAE is carried on Metal4 over the pair and shielded from the amplifier's output node. It passes the kit's KLayout DRC with no error and signoff's LVS. The rest of the macro has no layout yet.
+
+![Column layout](column_layout.png)
+
+## Open items
+
+Every figure that is not met and every part that is not built is listed in signoff/pending with its reason, and CI prints that list. They are:
+
+| Item | State |
+|---|---|
+| rail_recovery | VPRE sits up to 17.9 mV below R at a read edge after back-to-back reads at fs_hot, against 10 mV. Reads are correct at every corner |
+| rail_margin_mc, tail_headroom_mc | under mismatch of the bias block's replica and tails, the rail's spread (32 mV sigma at fs_hot) does not fit between the pair's saturation edge and the tail's at 3 sigma |
+| vssa_window at the sf_cold crossing | VSSA settles at 233 mV, under the 250 mV window, at slow NMOS, fast PMOS, 1.08 V and -40 C |
+| compute budget | a whole CI takes about 232 to 236 CPU-minutes, over the architecture's 200 |
+| power-down budget lines | the array's and the always-on logic's shares are over their lines while the total is met |
+| sequencer layout | the routed sequencer is not density-filled and is not the netlist that the transistor benches simulate |
+| layout-rule script | not written, because the kit's DRC deck holds LU.b and the wide-metal spacings |
+| input setup and hold | not characterised; the benches launch every input 0.2 ns after the rising edge |
+
+Only the column is drawn. The rest of the macro has no layout, and no Liberty view is part of this release.
