@@ -12,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
-ZOOM_NS = 0.06
+ZOOM_NS = 0.1
 ZOOM_FLOOR = -12
 NOTE = "Written by scripts/plot_model.py from the model.json of each corner's model run"
 
@@ -70,7 +70,7 @@ def plot_timing(records, path):
     mark_goal(zoom)
     zoom.set_ylim(ZOOM_FLOOR, 0.2)
     zoom.set_xlabel("WL to SAE time t_ws (ns)")
-    zoom.set_title("First 60 ps, dotted where pfail reaches 1e-6", fontsize=10)
+    zoom.set_title("First 100 ps, dotted where pfail reaches 1e-6", fontsize=10)
     figure.suptitle("Model read failure against sense timing", fontsize=11)
     save(figure, path)
 

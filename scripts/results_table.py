@@ -22,6 +22,8 @@ SOURCES = {
     "cell_mc": "schematic",
     "rail_loop": "schematic",
     "vssa": "schematic",
+    "rail_mc": "schematic, under mismatch",
+    "wake_mc": "schematic, extracted column, under mismatch",
     "model": "model, from block runs of the schematic and the extracted column",
     "logic": "RTL and gate netlist in Icarus",
     "flow": "routed layout, OpenSTA",
@@ -50,12 +52,13 @@ def table(report, rows, pending):
             status = f"stretch, {status}"
         elif status == "missed" and any(key.endswith(f":{name}") for key in pending):
             status = "missed, in signoff/pending"
-        text = item.get("text", "").replace("|", "/")
+        text = item.get("text", "").replace("|", "\\|")
         bench = row.get("figure", "").split(".")[0]
         source = SOURCES.get(bench)
         if source is None:
             raise SystemExit(f"results_table: no source is known for the bench of row {name}")
-        lines.append(f"| {name} | {row.get('about', '')} | {text} | {source} | {status} |")
+        about = row.get("about", "").replace("|", "\\|")
+        lines.append(f"| {name} | {about} | {text} | {source} | {status} |")
     for item in report["checks"].get("faults", {}).get("items", []):
         lines.append(f"| fault {item['name']} | planted fault | {item.get('text', '')} | | "
                      f"{'caught' if item['status'] == 'pass' else 'not caught'} |")

@@ -34,12 +34,60 @@ Every analog block is hand-written SPICE on sg13_lv devices and is simulated fro
 
 ## Results
 
-RESULTS_INTRO
+Every figure below comes from the `signoff run signoff/flowsense.toml` of `bash .ci/run` on a clean clone of commit b897b47 on 2026-12-26, alone on the 8-core design machine. The column is simulated from its extracted layout (capacitance only) wherever a bench places it, and every other block from its schematic. Each row gives the worst corner of those it names, and a row with samples gives its statistic over fixed-seed mismatch samples. Only a run whose last line is `SIGNOFF PASS` is signed off. This run ended in `SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the column: every whole-macro run reached its end at every corner, and every row that failed is listed in signoff/pending.
 
 <!-- results table: written by scripts/results_table.py -->
+| Row | What it holds | Result | Source | Status |
+|---|---|---|---|---|
+| function_tt | Checkerboard and inverse written to all 16 words and read back at 100 MHz, typical corner | 512 bits (at least 512) at tt | schematic, extracted column | met |
+| pattern | Pattern write and read correct at 100 MHz | 512 bits (at least 512) at tt; 5 values from 512 to 512 | schematic, extracted column | met |
+| read_access | Read access, clock edge to valid output | 3.05299 ns (at most 4) at ss_cold; 5 values from 1.7572 to 3.053 | schematic, extracted column | met |
+| bl_split | Bitline split at sense enable | 157.295 mV (at least 80) at ss_cold; 5 values from 157.29 to 338.94 | schematic, extracted column | met |
+| offset_sigma | Sense-amplifier input offset sigma, untrimmed | 3.183407 mV (at most 8) at tt, sigma of 30 samples | schematic bias, extracted column | met |
+| rail_margin | Precharge rail below the pair's VG1(max) | 86.89882 mV (at least 50) at fs_hot; 5 values from 86.899 to 124.62 | schematic, extracted column | met |
+| pair_saturation | Input pair VDS above VDSAT, both devices | 67.0823 mV (at least 0) at ss_cold | schematic, extracted column | met |
+| tail_headroom | Tail VDS above VDSAT with one input at the rail and the other at ground | 22.30152 mV (at least 0) at fs_hot; 5 values from 22.302 to 247.11 | schematic, extracted column | met |
+| cm_rejection | Input-referred error for a 200 mV common-mode bitline droop | 0.2871068 mV (at most 10) at sf_hot; 5 values from 0.05676 to 0.28711 | schematic, extracted column | met |
+| rnm | Bitcell butterfly read noise margin, no mismatch, bitlines at the rail | 201.429 mV (at least 150) at fs_hot; 5 values from 201.43 to 280.71 | schematic | met |
+| wake_time | Power-down release to first correct read | 17.4551 ns (at most 20) at ss_cold; 5 values from 16.37 to 17.455 | schematic, extracted column | met |
+| wake_retention | Data read back after each of two 1 us power-downs | 512 bits (at least 512) at tt; 5 values from 512 to 512 | schematic, extracted column | met |
+| pd_current | Power-down supply current, bench reference excluded | 0.891837 uA (at most 1) at ff_hot | schematic, extracted column | met |
+| active_current | Supply current, alternating reads and writes at 100 MHz | 0.528917 mA (at most 1.5) at tt | schematic, extracted column | met |
+| rail_stability | Precharge rail regulator phase margin, least of both loads | 59.3062 deg (at least 50) at ss_cold; 5 values from 59.306 to 65.66 | schematic | met |
+| model_agreement | Model read access against the transistors, same corner | 2.30278 % (at most 15) at ss_cold; 5 values from 1.0433 to 2.3028 | model, from block runs of the schematic and the extracted column | met |
+| logic_checks | Wake-up sequencer bench, checks made | 75840 checks (at least 16) at tt | RTL and gate netlist in Icarus | met |
+| logic_failures | Wake-up sequencer bench, checks failed | 0 checks (at most 0) at tt | RTL and gate netlist in Icarus | met |
+| logic_reset | Unknown outputs after reset, Icarus | 0 outputs (at most 0) at tt | RTL and gate netlist in Icarus | met |
+| flow_setup | Sequencer setup slack, slow and fast corners, 5% derate | 0.115 ns (at least 0) at tt | routed layout, OpenSTA | met |
+| flow_hold | Sequencer hold slack, slow and fast corners, 5% derate | 0.163 ns (at least 0) at tt | routed layout, OpenSTA | met |
+| flow_routing | Sequencer routed with no violation | 0 violations (at most 0) at tt | routed layout, OpenSTA | met |
+| q_glitches | Q excursions on a word read twice more | 0 excursions (at most 0) at tt; 5 values from 0 to 0 | schematic, extracted column | met |
+| unaddressed_wordline | Highest level of any wordline that its cycle does not address, idle cycles included (DR-2) | 22.2932 mV (at most 300) at ff_hot; 5 values from 12.669 to 22.293 | schematic, extracted column | met |
+| unwritten_cells | Cell state changes outside a write to the cell's word, or with its wordline low for the 2 ns before (DR-21) | 0 changes (at most 0) at tt; 5 values from 0 to 0 | schematic, extracted column | met |
+| wake_cells | Cell state changes in the wake bench, which writes nothing, through both power-downs and their reads | 0 changes (at most 0) at tt; 5 values from 0 to 0 | schematic, extracted column | met |
+| model_offset_sigma | Sense-amplifier offset sigma that the model takes from its own 20 fixed-seed mismatch runs of the extracted column | 3.54098 mV (at most 8) at tt | model, from block runs of the schematic and the extracted column | met |
+| dr11_sequencer_leakage | Sequencer supply current in power-down, behind its own header (DR-11) | 0.00707604 uA (at most 0.05) at ff_hot | schematic, extracted column | met |
+| extra_reads | Read at once after an all-column write, then twice more | 48 bits (at least 48) at tt; 5 values from 48 to 48 | schematic, extracted column | met |
+| rail_recovery | Largest \|VPRE - R\| at the rising clock edge of every read cycle (DR-14) | 17.9271 mV (at most 10) at fs_hot; 5 values from 1.2459 to 17.927, 2 outside | schematic, extracted column | missed, in signoff/pending |
+| cell_read_current | Bitcell read current into a bitline at the rail, under mismatch, mean less 3 sigma | 19.97272 uA (at least 12) at ss_cold, 3sigma of 30 samples; 4 values from 19.973 to 37.495 | schematic | met |
+| cell_write_margin | Bitcell write margin (VDD less the wordline level that flips it), under mismatch, mean less 3 sigma | 167.9839 mV (at least 50) at ss_cold, 3sigma of 30 samples; 4 values from 167.98 to 311.88 | schematic | met |
+| cell_rnm_mismatch | Bitcell read noise margin under mismatch, mean less 3 sigma | 124.5164 mV (at least 100) at fs_hot, 3sigma of 30 samples; 2 values from 124.52 to 249.81 | schematic | met |
+| rail_margin_mc | Precharge rail below the pair's VG1(max) under mismatch of the bias block, its replica and the measured amplifier, mean less 3 sigma | -31.02283 mV (at least 0) at sf_hot, 3sigma of 30 samples; 4 values from -31.023 to 175.72, 2 outside | schematic, under mismatch | missed, in signoff/pending |
+| tail_headroom_mc | Tail VDS above VDSAT with BLB at the rail and BL at ground, under mismatch, mean less 3 sigma | -72.0898 mV (at least 0) at fs_hot, 3sigma of 30 samples; 2 values from -72.09 to 130.16, 1 outside | schematic, under mismatch | missed, in signoff/pending |
+| vssa_window | Array source line VSSA in power-down, settled (DC operating point) with the clamp sinking the array's leakage | 254.9271 mV (at least 250, at most 350) at tt; 5 values from 254.93 to 344.12 | schematic | met |
+| hold_margin | Bitcell hold margin at the settled VSSA, wordline low and bitlines at VDD | 306.391 mV (at least 100) at sf_hot; 5 values from 306.39 to 404.07 | schematic | met |
+| footer_drop | Footer drop under a whole row's read current of 0.6 mA | 17.63315 mV (at most 20) at sf_hot; 5 values from 12.508 to 17.633 | schematic | met |
+| vssa_recovery | Footer gate at mid-rail to VSSA within 10 mV of VSS, against the first rising edge 1 ns after a late release | 0.117455 ns (at most 1) at sf_hot; 5 values from 0.081264 to 0.11746 | schematic | met |
+| wake_mc_cells | Cells off their preset after a late release from power-down and an idle edge, under mismatch (R2-1) | 0 changes (at most 0) at ss_cold sample 1; 20 values from 0 to 0 | schematic, extracted column, under mismatch | met |
+| wake_mc_wordline | Highest level of any wordline through the wake, under mismatch, the bound of unaddressed_wordline (R2-1) | 6.106576 mV (at most 300) at ff_hot sample 6; 20 values from 2.1033 to 6.1066 | schematic, extracted column, under mismatch | met |
+| wake_mc_q | Highest Q level through the wake, under mismatch; a tenth of the lowest supply, far below any input threshold of the host (R2-1) | 3.678301 mV (at most 100) at ff_hot sample 3; 20 values from 2.2508 to 3.6783 | schematic, extracted column, under mismatch | met |
+| fault ready_one_edge_late | planted fault | caught by spec:logic_failures: 12160 checks (at most 0) at tt | | caught |
+| fault access_at_pulldown_width | planted fault | caught by spec:rnm: 112.969 mV (at least 150) at fs_hot; 5 values from 112.97 to 231.26, 1 outside | | caught |
+| fault sense_pair_short | planted fault | caught by spec:offset_sigma: 8.322217 mV (at most 8) at tt, sigma of 30 samples | | caught |
+| fault sense_pair_short_model | planted fault | caught by spec:model_offset_sigma: 10.9318 mV (at most 8) at tt | | caught |
 <!-- end of results table -->
 
-RESULTS_AFTER
+The four planted faults of the macro are caught: the bitcell's access device drawn at the pull-down's width fails rnm, the sense amplifier's input pair drawn at the logic gate length fails offset_sigma (8.32 mV against 8) and, in one model run at tt, model_offset_sigma, and READY registered once more fails the logic bench. In power-down at ff_hot the wake bench splits the 0.892 uA as 0.413 uA into the array's footer and clamp, 0.069 uA through the header and 0.007 uA into the sequencer's own header, and VSSA is 344 mV at release.
 
 The column alone (signoff/column.toml, extracted) passes the kit's KLayout DRC with no error and signoff's LVS (124 devices and 31 ports), and its offset sigma from 30 fixed-seed samples is 3.6 to 3.8 mV at the five corners. Its planted fault, a missing via on the sense amplifier's D node, fails the column's LVS.
 
@@ -152,11 +200,14 @@ Each whole-macro run is one ngspice thread of about 3,300 PSP transistors, and e
 | whole CI on a clean clone, commit ae0620c, alone on the machine | 8 cores, 210 CPU-minutes | 38.5 min |
 | whole CI on a clean clone, commit adc578b, alone on the machine, column extracted | 8 cores, 194 CPU-minutes | 33.6 min |
 | whole CI on a clean clone, commit 36812ec, the same decks | 8 cores, 205 CPU-minutes | 35.6 min |
+| whole CI on a clean clone, commit 307f6d2, with the model, logic, flow and mismatch benches | 8 cores, 232 CPU-minutes | 39.0 min |
+| whole CI on a clean clone, commit 786dc3d, STROBE two stages later and the wake deck at 0.15 ns | 8 cores, 236 CPU-minutes | 41.3 min |
+| whole CI on a clean clone, commit b897b47, the release | 8 cores, 253 CPU-minutes | 44.2 min |
 
-In the CI run of commit adc578b the pattern runs took 15.4 to 18.5 minutes, the wake runs 17.2 to 18.6 minutes and the active run 5.5 minutes, eleven runs of 178.5 minutes in all, and every run of `signoff run` on both configurations summed to 194 minutes. The pattern deck caps the step at 0.15 ns and the wake and active decks at 0.2 ns, and the wake bench's host clock stops in the middle of each power-down.
+In the CI run of commit b897b47 the pattern runs took 18.6 to 20.7 minutes, the wake runs 22.5 to 23.3 minutes and the active run 6.2 minutes. The model took about 2 minutes at each corner, the flow about one minute and the logic bench a second. The pattern and wake decks cap the step at 0.15 ns and the active deck at 0.2 ns, and the wake bench's host clock stops in the middle of each power-down.
 
-Against the architecture's compute budget, the longest run (18.6 against 25 minutes) is met. The sum and the whole CI's time sit on their lines: 194 CPU-minutes and 33.6 minutes in this run, 205 CPU-minutes and 35.6 minutes in a second clean-clone run of the same decks (commit 36812ec), against 200 and 35. The per-run lines of 14 minutes for a pattern run and 11 for a wake run, and the 12-minute line of DR-12, are missed. The rows compute_budget and dr12_run_budget in signoff/pending keep them open, and the design notes hold the attempts.
+Against the architecture's compute budget, the longest run (23.3 against 25 minutes) is met. The sum, about 253 CPU-minutes, and the whole CI's 44.2 minutes on 8 cores are over the lines of 200 and 35, and a 2-core machine would need close to CI's 120 minutes. The per-run lines of 14 minutes for a pattern run and 11 for a wake run, and the 12-minute line of DR-12, are missed. The rows compute_budget and dr12_run_budget in signoff/pending keep them open, and the design notes hold the attempts.
 
 ## Open items
 
-Everything that is not met or not built yet is listed in signoff/pending with its reason, and CI prints that list. The rail does not recover within 10 mV of R by the next read edge after back-to-back reads at fs_hot and sf_hot, and at the sf_cold crossing the settled VSSA sits at 233 mV, under its 250 mV window. The read-path model, the sequencer's own bench, reset test and OpenROAD flow, the fault that must move a model figure, the logic fault, the layout-rule script and the datasheet come in later steps. Design failures met so far, with their causes and fixes, are kept in the design notes, the review of the plan and of the first cut is the design review table, and the block benches at the corner crossings are in doc/crossings.md, all under doc/.
+Everything that is not met or not built yet is listed in signoff/pending with its reason, and CI prints that list. The rail does not recover within 10 mV of R by the next read edge after back-to-back reads at fs_hot and sf_hot. Under mismatch of the bias block's replica and tails the rail's spread does not fit between the pair's saturation edge and the tail's at 3 sigma. At the sf_cold crossing the settled VSSA sits at 233 mV, under its 250 mV window. The compute budget and two power-down budget lines are over, the routed sequencer is not density-filled and is not the netlist that the benches simulate, the inputs' setup and hold are not characterised, and the layout-rule script is not written. Design failures with their causes and fixes are kept in doc/design_notes.md, the review of the plan and of the first cut in doc/design_review.rst, and the block benches at the corner crossings in doc/crossings.md.

@@ -64,9 +64,57 @@ Both figures come from the pattern bench at tt in the CI run named under Electri
 
 ## Electrical characteristics
 
-The table lists every row of the specification and of the project, as `signoff run signoff/flowsense.toml` judged it in `bash .ci/run` on a clean clone of commit CI_COMMIT on 2026-12-26, alone on an 8-core machine. A row gives its worst corner, or its statistic over fixed-seed mismatch samples. A stretch row gates nothing. A row marked as in signoff/pending is missed and listed there with its reason.
+The table lists every row of the specification and of the project, as `signoff run signoff/flowsense.toml` judged it in `bash .ci/run` on a clean clone of commit b897b47 on 2026-12-26, alone on an 8-core machine. A row gives its worst corner, or its statistic over fixed-seed mismatch samples. A stretch row gates nothing. A row marked as in signoff/pending is missed and listed there with its reason.
 
 <!-- results table: written by scripts/results_table.py -->
+| Row | What it holds | Result | Source | Status |
+|---|---|---|---|---|
+| function_tt | Checkerboard and inverse written to all 16 words and read back at 100 MHz, typical corner | 512 bits (at least 512) at tt | schematic, extracted column | met |
+| pattern | Pattern write and read correct at 100 MHz | 512 bits (at least 512) at tt; 5 values from 512 to 512 | schematic, extracted column | met |
+| read_access | Read access, clock edge to valid output | 3.05299 ns (at most 4) at ss_cold; 5 values from 1.7572 to 3.053 | schematic, extracted column | met |
+| bl_split | Bitline split at sense enable | 157.295 mV (at least 80) at ss_cold; 5 values from 157.29 to 338.94 | schematic, extracted column | met |
+| offset_sigma | Sense-amplifier input offset sigma, untrimmed | 3.183407 mV (at most 8) at tt, sigma of 30 samples | schematic bias, extracted column | met |
+| rail_margin | Precharge rail below the pair's VG1(max) | 86.89882 mV (at least 50) at fs_hot; 5 values from 86.899 to 124.62 | schematic, extracted column | met |
+| pair_saturation | Input pair VDS above VDSAT, both devices | 67.0823 mV (at least 0) at ss_cold | schematic, extracted column | met |
+| tail_headroom | Tail VDS above VDSAT with one input at the rail and the other at ground | 22.30152 mV (at least 0) at fs_hot; 5 values from 22.302 to 247.11 | schematic, extracted column | met |
+| cm_rejection | Input-referred error for a 200 mV common-mode bitline droop | 0.2871068 mV (at most 10) at sf_hot; 5 values from 0.05676 to 0.28711 | schematic, extracted column | met |
+| rnm | Bitcell butterfly read noise margin, no mismatch, bitlines at the rail | 201.429 mV (at least 150) at fs_hot; 5 values from 201.43 to 280.71 | schematic | met |
+| wake_time | Power-down release to first correct read | 17.4551 ns (at most 20) at ss_cold; 5 values from 16.37 to 17.455 | schematic, extracted column | met |
+| wake_retention | Data read back after each of two 1 us power-downs | 512 bits (at least 512) at tt; 5 values from 512 to 512 | schematic, extracted column | met |
+| pd_current | Power-down supply current, bench reference excluded | 0.891837 uA (at most 1) at ff_hot | schematic, extracted column | met |
+| active_current | Supply current, alternating reads and writes at 100 MHz | 0.528917 mA (at most 1.5) at tt | schematic, extracted column | met |
+| rail_stability | Precharge rail regulator phase margin, least of both loads | 59.3062 deg (at least 50) at ss_cold; 5 values from 59.306 to 65.66 | schematic | met |
+| model_agreement | Model read access against the transistors, same corner | 2.30278 % (at most 15) at ss_cold; 5 values from 1.0433 to 2.3028 | model, from block runs of the schematic and the extracted column | met |
+| logic_checks | Wake-up sequencer bench, checks made | 75840 checks (at least 16) at tt | RTL and gate netlist in Icarus | met |
+| logic_failures | Wake-up sequencer bench, checks failed | 0 checks (at most 0) at tt | RTL and gate netlist in Icarus | met |
+| logic_reset | Unknown outputs after reset, Icarus | 0 outputs (at most 0) at tt | RTL and gate netlist in Icarus | met |
+| flow_setup | Sequencer setup slack, slow and fast corners, 5% derate | 0.115 ns (at least 0) at tt | routed layout, OpenSTA | met |
+| flow_hold | Sequencer hold slack, slow and fast corners, 5% derate | 0.163 ns (at least 0) at tt | routed layout, OpenSTA | met |
+| flow_routing | Sequencer routed with no violation | 0 violations (at most 0) at tt | routed layout, OpenSTA | met |
+| q_glitches | Q excursions on a word read twice more | 0 excursions (at most 0) at tt; 5 values from 0 to 0 | schematic, extracted column | met |
+| unaddressed_wordline | Highest level of any wordline that its cycle does not address, idle cycles included (DR-2) | 22.2932 mV (at most 300) at ff_hot; 5 values from 12.669 to 22.293 | schematic, extracted column | met |
+| unwritten_cells | Cell state changes outside a write to the cell's word, or with its wordline low for the 2 ns before (DR-21) | 0 changes (at most 0) at tt; 5 values from 0 to 0 | schematic, extracted column | met |
+| wake_cells | Cell state changes in the wake bench, which writes nothing, through both power-downs and their reads | 0 changes (at most 0) at tt; 5 values from 0 to 0 | schematic, extracted column | met |
+| model_offset_sigma | Sense-amplifier offset sigma that the model takes from its own 20 fixed-seed mismatch runs of the extracted column | 3.54098 mV (at most 8) at tt | model, from block runs of the schematic and the extracted column | met |
+| dr11_sequencer_leakage | Sequencer supply current in power-down, behind its own header (DR-11) | 0.00707604 uA (at most 0.05) at ff_hot | schematic, extracted column | met |
+| extra_reads | Read at once after an all-column write, then twice more | 48 bits (at least 48) at tt; 5 values from 48 to 48 | schematic, extracted column | met |
+| rail_recovery | Largest \|VPRE - R\| at the rising clock edge of every read cycle (DR-14) | 17.9271 mV (at most 10) at fs_hot; 5 values from 1.2459 to 17.927, 2 outside | schematic, extracted column | missed, in signoff/pending |
+| cell_read_current | Bitcell read current into a bitline at the rail, under mismatch, mean less 3 sigma | 19.97272 uA (at least 12) at ss_cold, 3sigma of 30 samples; 4 values from 19.973 to 37.495 | schematic | met |
+| cell_write_margin | Bitcell write margin (VDD less the wordline level that flips it), under mismatch, mean less 3 sigma | 167.9839 mV (at least 50) at ss_cold, 3sigma of 30 samples; 4 values from 167.98 to 311.88 | schematic | met |
+| cell_rnm_mismatch | Bitcell read noise margin under mismatch, mean less 3 sigma | 124.5164 mV (at least 100) at fs_hot, 3sigma of 30 samples; 2 values from 124.52 to 249.81 | schematic | met |
+| rail_margin_mc | Precharge rail below the pair's VG1(max) under mismatch of the bias block, its replica and the measured amplifier, mean less 3 sigma | -31.02283 mV (at least 0) at sf_hot, 3sigma of 30 samples; 4 values from -31.023 to 175.72, 2 outside | schematic, under mismatch | missed, in signoff/pending |
+| tail_headroom_mc | Tail VDS above VDSAT with BLB at the rail and BL at ground, under mismatch, mean less 3 sigma | -72.0898 mV (at least 0) at fs_hot, 3sigma of 30 samples; 2 values from -72.09 to 130.16, 1 outside | schematic, under mismatch | missed, in signoff/pending |
+| vssa_window | Array source line VSSA in power-down, settled (DC operating point) with the clamp sinking the array's leakage | 254.9271 mV (at least 250, at most 350) at tt; 5 values from 254.93 to 344.12 | schematic | met |
+| hold_margin | Bitcell hold margin at the settled VSSA, wordline low and bitlines at VDD | 306.391 mV (at least 100) at sf_hot; 5 values from 306.39 to 404.07 | schematic | met |
+| footer_drop | Footer drop under a whole row's read current of 0.6 mA | 17.63315 mV (at most 20) at sf_hot; 5 values from 12.508 to 17.633 | schematic | met |
+| vssa_recovery | Footer gate at mid-rail to VSSA within 10 mV of VSS, against the first rising edge 1 ns after a late release | 0.117455 ns (at most 1) at sf_hot; 5 values from 0.081264 to 0.11746 | schematic | met |
+| wake_mc_cells | Cells off their preset after a late release from power-down and an idle edge, under mismatch (R2-1) | 0 changes (at most 0) at ss_cold sample 1; 20 values from 0 to 0 | schematic, extracted column, under mismatch | met |
+| wake_mc_wordline | Highest level of any wordline through the wake, under mismatch, the bound of unaddressed_wordline (R2-1) | 6.106576 mV (at most 300) at ff_hot sample 6; 20 values from 2.1033 to 6.1066 | schematic, extracted column, under mismatch | met |
+| wake_mc_q | Highest Q level through the wake, under mismatch; a tenth of the lowest supply, far below any input threshold of the host (R2-1) | 3.678301 mV (at most 100) at ff_hot sample 3; 20 values from 2.2508 to 3.6783 | schematic, extracted column, under mismatch | met |
+| fault ready_one_edge_late | planted fault | caught by spec:logic_failures: 12160 checks (at most 0) at tt | | caught |
+| fault access_at_pulldown_width | planted fault | caught by spec:rnm: 112.969 mV (at least 150) at fs_hot; 5 values from 112.97 to 231.26, 1 outside | | caught |
+| fault sense_pair_short | planted fault | caught by spec:offset_sigma: 8.322217 mV (at most 8) at tt, sigma of 30 samples | | caught |
+| fault sense_pair_short_model | planted fault | caught by spec:model_offset_sigma: 10.9318 mV (at most 8) at tt | | caught |
 <!-- end of results table -->
 
 ## Read access
@@ -75,12 +123,12 @@ Read access runs from CLK at 50 % to Q at 50 %. STROBE sets it: the data-out reg
 
 | Step at ss_cold | Time from CLK | Source |
 |---|---|---|
-| wordline at 50 % | SS_TWL ns | model's stage run (schematic, loaded by the other columns) |
-| SAE at 50 % | SS_TSAE ns | model's stage run |
-| SO at 50 % | SS_SO ns | model, the amplifier's sense time (extracted column) at the model's split |
-| STROBE at 50 % | SS_TSTROBE ns | model's stage run |
-| Q at 50 % | SS_MODEL ns | model |
-| Q at 50 % in the read-path slice | SS_SLICE ns | slice (schematic, extracted column) |
+| wordline at 50 % | 0.93 ns | model's stage run (schematic, loaded by the other columns) |
+| SAE at 50 % | 1.22 ns | model's stage run |
+| SO at 50 % | 1.75 ns | model, the amplifier's sense time (extracted column) at the model's split |
+| STROBE at 50 % | 2.33 ns | model's stage run |
+| Q at 50 % | 2.70 ns | model |
+| Q at 50 % in the read-path slice | 2.76 ns | slice (schematic, extracted column) |
 | Q at 50 % in the whole macro | 3.05 ns | pattern bench (schematic, extracted column) |
 
 The whole macro is slower than the slice, because in the slice the other fifteen columns are only their capacitance and draw nothing from VDDP during the sense. The data-out register captures SO with 0.3 ns of setup at ss_cold and misses it with 0.25 ns. STROBE was moved two short stages later in this release, after the model found SO only about 0.28 ns ahead of it in the slice, and the read became 0.4 ns slower for it.
@@ -115,11 +163,15 @@ The model in model/ gives the probability that a bit reads wrong from block simu
 
 | Corner | pfail at the design's timing | Split at SAE, model / slice | Offset mean, sigma | Noise, estimate | Split needed for SO in time | Access, model / slice |
 |---|---|---|---|---|---|---|
-MODEL_ROWS
+| tt | 3.29e-1626 | 311 / 282 mV | 0.11, 3.54 mV | 221 uV | 4 mV | 1.93 / 1.96 ns |
+| ss_cold | 1.48e-720 | 204 / 171 mV | -0.45, 3.44 mV | 181 uV | 5 mV | 2.70 / 2.76 ns |
+| ff_hot | 2.34e-2643 | 410 / 378 mV | 1.07, 3.68 mV | 266 uV | 2 mV | 1.64 / 1.66 ns |
+| sf_hot | 5.34e-1119 | 263 / 236 mV | -0.41, 3.65 mV | 263 uV | 0.2 mV | 2.60 / 2.65 ns |
+| fs_hot | 1.02e-1423 | 291 / 259 mV | 0.25, 3.56 mV | 262 uV | 2 mV | 2.51 / 2.56 ns |
 
 All from the model runs of the CI run above (model; its inputs from the schematic blocks and the extracted column as listed in the README). The model's split is 10 to 20 % above the slice's, because it takes the static read current at the rail for the whole development, while the bitline falls and the rail droops in the slice. The model's access agrees with the slice within 3 % at every corner, against the specification's 15 %. The offset sigma comes from 20 seeds of the model's own, against 30 in the offset bench (3.18 mV at tt), so the two differ by their draws.
 
-The curves below hold each corner's read current, bitline capacitance, offset, noise and needed split, move SAE (and STROBE with it) against the wordline, and move the supply from 1.08 to 1.32 V with only the read current following it. pfail rises past 1e-6 only where the sense timing falls below MODEL_GOAL ps at the worst corner, well inside the design's WL-to-SAE time of 0.22 to 0.33 ns.
+The curves below hold each corner's read current, bitline capacitance, offset, noise and needed split, move SAE (and STROBE with it) against the wordline, and move the supply from 1.08 to 1.32 V with only the read current following it. pfail rises past 1e-6 only where the sense timing falls below 87 ps at the worst corner, well inside the design's WL-to-SAE time of 0.22 to 0.33 ns.
 
 With the sense amplifier's input pair drawn at the logic gate length (a planted fault), the model's offset sigma at tt rises from 3.5 to 10.9 mV and its pfail from 1e-2541 to 1e-430, and the shortest sense timing for 1e-6 from 12.9 to 28.1 ps (model runs at tt of commit ed3e648, with and without the fault).
 
