@@ -64,7 +64,7 @@ Both figures come from the pattern bench at tt in the CI run named under Electri
 
 ## Electrical characteristics
 
-The table lists every row of the specification and of the project, as `signoff run signoff/flowsense.toml` judged it in `bash .ci/run` on a clean clone of commit b897b47 on 2026-12-26, alone on an 8-core machine. A row gives its worst corner, or its statistic over fixed-seed mismatch samples. A stretch row gates nothing. A row marked as in signoff/pending is missed and listed there with its reason.
+The table lists every row of the specification and of the project, as `signoff run signoff/flowsense.toml` judged it in `bash .ci/run` on a clean clone of commit b897b47 on 2026-12-26, alone on an 8-core machine. A row gives its worst corner, or its statistic over fixed-seed mismatch samples. A row marked as in signoff/pending is missed and listed there with its reason. The two stretch rows, which gate nothing, are left out of signoff's table: the model's pfail at ss_cold and 1.08 V is 1.5e-720 against a goal of 1e-6 (model_pfail), and the offset sigma of the offset bench meets the 5 mV stretch goal (offset_sigma_stretch) with the figure of offset_sigma below.
 
 <!-- results table: written by scripts/results_table.py -->
 | Row | What it holds | Result | Source | Status |
