@@ -106,7 +106,7 @@ Cload_vddp vddp 0 901f
 .ic v(xcol.xcell14_qb)={vdd}
 .ic v(xcol.xcell15_q)={vdd}
 
-* Integrate with gear under a 0.2 ns step cap, as the whole-macro benches do,
+* Integrate with gear under a 0.2 ns step cap, as the active deck does,
 * because longer steps let Newton flip held cells.
 .options method=gear reltol=1e-3 rshunt=1e13 klu noopiter
 

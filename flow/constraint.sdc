@@ -20,9 +20,10 @@ set_load 0.005 [get_ports ready]
 
 # Time the reset release against the gated clock at the sequencer's pins.
 # pd_control releases rst_n (SEQ_RST_B) from a delayed copy of not PD, and PD
-# must fall at least 1 ns before a rising CLK edge. With PD at that limit the
-# wake bench at ss_cold (schematic) has the release 0.58 ns ahead of the
-# gated clock's edge at clk (SEQ_CLK), so 0.5 ns is taken. PD falls while CLK
+# must fall at least 1 ns before a rising CLK edge. With PD at that limit
+# benches/pd_timing.sp (schematic) puts the release 0.64 ns ahead of the
+# gated clock's edge at clk (SEQ_CLK) at ss_cold and 0.74 ns at ff_hot, and
+# an earlier wake bench run gave 0.58 ns, so 0.5 ns is taken. PD falls while CLK
 # is low, so the release also comes at least half a period after the last
 # rising edge.
 set_input_delay -clock seq_clk -max [expr {$clk_period - 0.5}] [get_ports rst_n]

@@ -116,8 +116,8 @@ XNG4 ng3 end_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ two in series, latch the st
 * 0.58 ns ahead of it where the register needs 0.3 ns. With only the two
 * 1.2 um stages the read-path model's slice left SO under 0.03 ns of margin
 * at ss_cold. The extra delay comes from two short stages, because whole-
-* macro runs stopped with 'timestep too small' as long stages switched:
-* with one stage at L = 2.4 um, with two at 1.6 um and with three at 1.2 um.
+* macro runs stopped with 'timestep too small' with one stage at
+* L = 2.4 um, with two at 1.6 um and with three at 1.2 um.
 * The write end moved out by a stage of its own, because an earlier SAE
 * shortens every later tap.
 Xtap_wl go tap_wl VDDP VDD VSS control_delay length=0.13u

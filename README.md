@@ -206,7 +206,7 @@ Each whole-macro run is one ngspice thread of about 3,300 PSP transistors, and e
 
 In the CI run of commit b897b47 the pattern runs took 18.6 to 20.7 minutes, the wake runs 22.5 to 23.3 minutes and the active run 6.2 minutes. The model took about 2 minutes at each corner, the flow about one minute and the logic bench a second. The pattern and wake decks cap the step at 0.15 ns and the active deck at 0.2 ns, and the wake bench's host clock stops in the middle of each power-down.
 
-Against the architecture's compute budget, the longest run (23.3 against 25 minutes) is met. The sum, about 253 CPU-minutes, and the whole CI's 44.2 minutes on 8 cores are over the lines of 200 and 35, and a 2-core machine would need close to CI's 120 minutes. The per-run lines of 14 minutes for a pattern run and 11 for a wake run, and the 12-minute line of DR-12, are missed. The rows compute_budget and dr12_run_budget in signoff/pending keep them open, and the design notes hold the attempts.
+Against the architecture's compute budget, the longest run (23.3 against 25 minutes) is met. The sum, about 248 minutes of recorded run time and 253 CPU-minutes of user time, and the whole CI's 44.2 minutes on 8 cores are over the lines of 200 and 35. On a 2-core machine the simulations alone would take about 124 minutes, so CI there would most likely not finish within its 120 minutes. The per-run lines of 14 minutes for a pattern run and 11 for a wake run, and the 12-minute line of DR-12, are missed. The rows compute_budget and dr12_run_budget in signoff/pending keep them open, and the design notes hold the attempts.
 
 ## Open items
 

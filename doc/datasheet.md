@@ -153,7 +153,7 @@ These come from the wake bench in the same CI run (schematic, extracted column).
 
 The reference net outside the macro may carry a large capacitance, because IREF is kept at its operating level in power-down by a dummy diode. With 2 pF, 20 pF and 200 pF on IREF instead of 200 fF the wake bench at ss_cold gave 17.09, 17.09 and 17.08 ns against 17.09 ns, and at ff_hot 20 pF gave 16.12 ns as 200 fF did, each with every bit kept. The largest capacitance simulated is 200 pF. These runs were made outside CI on the decks of the CI run of commit 36812ec, whose STROBE came two short stages earlier than in this release, which moves the wake by under 0.4 ns.
 
-Under device mismatch the wake stays clean. In 10 fixed-seed samples at ss_cold and at ff_hot of a late release (wake_mc: pd_control, the sequencer, control, decoder, bias and one extracted column with its io, the other columns as their capacitance), no cell changed state and every wordline and Q stayed within a few millivolts of ground until the first access edge.
+Under device mismatch the wake stays clean. In 10 fixed-seed samples at ss_cold and at ff_hot of a late release (wake_mc: pd_control, the sequencer, control, decoder, bias and one extracted column with its io, the other columns as their capacitance), no cell changed state and every wordline and Q stayed within a few millivolts of ground through the wake and one idle edge after it.
 
 A release closer than 1 ns to the rising edge can make READY rise one edge late, and never early. The logic bench sweeps the release over a whole clock period in 0.25 ns steps, at every WAKE setting and every PD entry phase in 0.5 ns steps, on the RTL and on the synthesised netlist, with pd_control's delays at ss_cold and at ff_hot.
 
@@ -194,7 +194,7 @@ Every figure that is not met and every part that is not built is listed in signo
 | rail_recovery | VPRE sits up to 17.9 mV below R at a read edge after back-to-back reads at fs_hot, against 10 mV. Reads are correct at every corner |
 | rail_margin_mc, tail_headroom_mc | under mismatch of the bias block's replica and tails, the rail's spread (32 mV sigma at fs_hot) does not fit between the pair's saturation edge and the tail's at 3 sigma |
 | vssa_window at the sf_cold crossing | VSSA settles at 233 mV, under the 250 mV window, at slow NMOS, fast PMOS, 1.08 V and -40 C |
-| compute budget | a whole CI takes about 232 to 236 CPU-minutes, over the architecture's 200 |
+| compute budget | a whole CI takes about 253 CPU-minutes and 44 minutes on 8 cores, over the architecture's 200 and 35, and would most likely not finish within 120 minutes on 2 cores |
 | power-down budget lines | the array's and the always-on logic's shares are over their lines while the total is met |
 | sequencer layout | the routed sequencer is not density-filled and is not the netlist that the transistor benches simulate |
 | layout-rule script | not written, because the kit's DRC deck holds LU.b and the wide-metal spacings |
