@@ -1,7 +1,7 @@
 flowsense design review
 =======================
 
-Findings DR-1 to DR-12 come from the review of the plan, made from the requirements and the plan alone before design work; each is a concrete failing case, and the plan was changed for each. A second reading of the plan added the cases R2-1 to R2-4, each of which held for the plan. The review of the first cut found DR-13 to DR-21. The status column says whether the test or run that covers a finding exists now or comes with a later part.
+Findings DR-1 to DR-12 come from the review of the plan, made from the requirements and the plan alone before design work; each is a concrete failing case, and the plan was changed for each. A second reading of the plan added the cases R2-1 to R2-4, each of which held for the plan. The review of the first cut found DR-13 to DR-21, and a reading of the datasheet DR-22. The status column says whether the test or run that covers a finding exists now or comes with a later part.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,8 @@ Findings DR-1 to DR-12 come from the review of the plan, made from the requireme
      - high
      - Gear under a 0.2 ns cap with rshunt = 1e13 and every cell and the Q-load flip-flop set by .ic. The stop at node clk is a Newton failure of the whole solution, most likely a NaN, that every step cut meets again, named at the first node of the matrix (design notes).
      - The pattern bench's unwritten_changes at every corner (project row unwritten_cells, at most 0), and every whole-macro run reaching its end in the CI run. Covered now. The consistency run under a second setting is recorded in the design notes.
+   * - DR-22
+     - PD low at power-up leaves READY undefined, and a read may precede the IREF net's charge, with no rail or tail bias.
+     - medium
+     - Datasheet: PD high until the net has charged.
+     - None; no bench powers up.

@@ -130,7 +130,7 @@ rtl/wake_sequencer.sv is a 2-bit counter and READY, synthesised by scripts/synth
 | BE[1:0] | input | Byte write enables (BE[0] for D[7:0]) |
 | D[15:0] | input | Write data, registered at the rising edge |
 | Q[15:0] | output | Read data, changed once a read at the strobe. Low from power-down until the first read after it |
-| PD | input | Power-down. Assert it with no access in flight, and release it while CLK is low and at least 1 ns before a rising edge |
+| PD | input | Power-down. Hold it high from power-up until VDD is in range and the IREF net has charged. Assert it with no access in flight, and release it while CLK is low and at least 1 ns before a rising edge |
 | WAKE[1:0] | input | READY rises on the (WAKE + 1)th rising edge after PD is released |
 | READY | output | High when accesses are accepted |
 | IREF | input | 10 uA reference current into the macro |

@@ -29,7 +29,7 @@ The periphery runs on VDDP, which a PMOS header switches from VDD. The cells sta
 | BE[1:0] | input | Byte write enables (BE[0] for D[7:0]) |
 | D[15:0] | input | Write data, registered at the rising edge |
 | Q[15:0] | output | Read data, changed once a read, at the strobe. Low from power-down until the first read after it |
-| PD | input | Power-down. Assert it with no access in flight, and release it while CLK is low and at least 1 ns before a rising edge |
+| PD | input | Power-down. Hold it high from power-up until VDD is in range and the IREF net has charged. Assert it with no access in flight, and release it while CLK is low and at least 1 ns before a rising edge |
 | WAKE[1:0] | input | READY rises on the (WAKE + 1)th rising edge after PD is released |
 | READY | output | High when accesses are accepted. Low in power-down and during wake-up |
 | IREF | input | 10 uA reference current into the macro |
@@ -42,7 +42,7 @@ The periphery runs on VDDP, which a PMOS header switches from VDD. The cells sta
 | Supply VDD | 1.08 to 1.32 V |
 | Junction temperature | -40 to 105 C |
 | Clock | up to 100 MHz, 50 % duty cycle |
-| IREF | 10 uA from a source of 10 MOhm or more; the wake-up holds with 200 fF to 200 pF on the net |
+| IREF | 10 uA from a source of 10 MOhm or more; the wake-up holds with 200 fF to 200 pF on the net once the net has charged after power-up |
 | Q load | one kit flip-flop input and 20 fF of wire per pin, as simulated |
 | Input edges | as simulated: 100 ps edges through 1 kOhm, changing 0.2 ns after the rising edge |
 
@@ -136,6 +136,8 @@ The whole macro is slower than the slice, because in the slice the other fifteen
 ## Power-down and wake-up
 
 You assert PD with no access in flight. pd_control then clamps the wordlines and the write drivers (HOLD), switches the header off, lets VSSA rise to the clamp's level and steers IREF into a dummy diode, so that the pin stays at its operating level and the reference net outside the macro keeps its charge. READY falls at once. The host's clock may keep running or stop.
+
+After power-up, hold PD high until VDD is in range and the reference net has charged to the IREF pin's operating level. The 10 uA alone charges the net, so this takes the net's capacitance times that level over 10 uA. Then release PD as after a power-down. READY is not defined until PD has been high once, because only PD resets the sequencer. A host that keeps PD low at power-up, or releases it before the net has charged, reads with the precharge rail and the tail bias not yet up.
 
 You release PD while CLK is low and at least 1 ns before a rising edge. The header and the footer switch on at once, the sequencer's reset releases about 0.5 to 0.8 ns later (benches/pd_timing.sp, schematic), and READY rises on the (WAKE + 1)th rising edge after the release. The first access may start on the rising edge after the first falling edge that follows READY, because HOLD keeps the wordlines clamped until then. Q stays low until the first read after the wake.
 
