@@ -203,10 +203,13 @@ Each whole-macro run is one ngspice thread of about 3,300 PSP transistors, and e
 | whole CI on a clean clone, commit 307f6d2, with the model, logic, flow and mismatch benches | 8 cores, 232 CPU-minutes | 39.0 min |
 | whole CI on a clean clone, commit 786dc3d, STROBE two stages later and the wake deck at 0.15 ns | 8 cores, 236 CPU-minutes | 41.3 min |
 | whole CI on a clean clone, commit b897b47, the release | 8 cores, 253 CPU-minutes | 44.2 min |
+| whole CI on a clean clone, commit c980d2b, the release's decks, alone on the machine of a later session | 8 cores, 429 CPU-minutes | 75.5 min |
 
 In the CI run of commit b897b47 the pattern runs took 18.6 to 20.7 minutes, the wake runs 22.5 to 23.3 minutes and the active run 6.2 minutes. The model took about 2 minutes at each corner, the flow about one minute and the logic bench a second. The pattern and wake decks cap the step at 0.15 ns and the active deck at 0.2 ns, and the wake bench's host clock stops in the middle of each power-down.
 
-Against the architecture's compute budget, the longest run (23.3 against 25 minutes) is met. The sum, about 248 minutes of recorded run time and 253 CPU-minutes of user time, and the whole CI's 44.2 minutes on 8 cores are over the lines of 200 and 35. On a 2-core machine the simulations alone would take about 124 minutes, so CI there would most likely not finish within its 120 minutes. The per-run lines of 14 minutes for a pattern run and 11 for a wake run, and the 12-minute line of DR-12, are missed. The rows compute_budget and dr12_run_budget in signoff/pending keep them open, and the design notes hold the attempts.
+In the CI run of commit c980d2b the same decks took 32.0 to 35.7 minutes for the pattern runs and 36.9 to 39.7 for the wake runs, and the runs that signoff recorded sum to about 431 minutes by their logs' file times.
+
+Every line of the architecture's compute budget is missed. The whole CI took 44.2 minutes (commit b897b47) and 75.5 minutes (commit c980d2b) on 8 cores, against 30, and the runs that signoff recorded sum to about 248 and 431 minutes, against 190. Their 253 and 429 CPU-minutes of user time make about 124 to 215 minutes of simulation on a 2-core machine, against 100 for the whole CI there and CI's own 120, so CI there would not finish. The per-run lines of 18 minutes for a pattern run and 12 for a wake run, one core alone, and the 12-minute line of DR-12, are missed by every run above. The rows compute_budget and dr12_run_budget in signoff/pending keep them open, and the design notes hold the attempts.
 
 ## Open items
 

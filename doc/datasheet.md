@@ -196,7 +196,7 @@ Every figure that is not met and every part that is not built is listed in signo
 | rail_recovery | VPRE sits up to 17.9 mV below R at a read edge after back-to-back reads at fs_hot, against 10 mV. Reads are correct at every corner |
 | rail_margin_mc, tail_headroom_mc | under mismatch of the bias block's replica and tails, the rail's spread (32 mV sigma at fs_hot) does not fit between the pair's saturation edge and the tail's at 3 sigma |
 | vssa_window at the sf_cold crossing | VSSA settles at 233 mV, under the 250 mV window, at slow NMOS, fast PMOS, 1.08 V and -40 C |
-| compute budget | a whole CI takes about 253 CPU-minutes and 44 minutes on 8 cores, over the architecture's 200 and 35, and would most likely not finish within 120 minutes on 2 cores |
+| compute budget | a whole CI takes 44 to 76 minutes on 8 cores and its runs sum to about 248 to 431 minutes (CI runs of commits b897b47 and c980d2b), over the architecture's 30 and 190, and would not finish within 120 minutes on 2 cores |
 | power-down budget lines | the array's and the always-on logic's shares are over their lines while the total is met |
 | sequencer layout | the routed sequencer is not density-filled and is not the netlist that the transistor benches simulate |
 | layout-rule script | not written, because the kit's DRC deck holds LU.b and the wide-metal spacings |
